@@ -1,0 +1,39 @@
+IVERILOG ?= iverilog
+
+RTL := rtl/artrise_fsm.sv rtl/artrise_cosim.sv
+
+.PHONY: all cosim fsm wake pytest signoff test clean
+
+all: cosim
+
+cosim: build/artrise_cosim.vvp
+
+build/artrise_cosim.vvp: $(RTL) | build
+	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+fsm:
+	bash tb/run_fsm.sh
+
+# main job: one wake at typical, its figures and a plot of the rails
+wake: all
+	signoff sim signoff/artrise.toml wake --corner tt
+	python3 -m measure.plot build/signoff/artrise.sim.wake/spec/wake/tt/wake.dat doc/wake_tt.png --vdd 1.8
+
+pytest:
+	python3 -m pytest -q tests
+
+# sign-off of every configuration, then what is still open
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+test: all pytest signoff
+
+build:
+	mkdir -p build
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+Design notes
+============
+
+Each note records a design failure met while building Artrise, its cause and the fix. Runs named here are
+``signoff sim`` runs of the committed benches unless they are called scratch runs.
+
+M3 would not simulate as one device
+-----------------------------------
+
+A single pfet_01v8 of 2000 um with nf = 100 stopped ngspice with no model for its size. The kit's continuous
+models are binned up to 1 mm of width. M3 is now four 500 um devices of 25 fingers each, which is also how the
+array will be drawn.
+
+VVDD started at VDD in the wake bench
+-------------------------------------
+
+The operating point charged the floating VVDD to VDDL through the header's leakage, so the first scratch wake
+started with the domain already up. A lane that has slept for long sits at VGND, so the lane netlist sets VVDD
+with ``.ic`` (0 V, or ``vvdd_start`` for the part-charged rows) and lets it go at the start of the transient.
+
+M1 turned off too fast at tt and too slowly at ss
+-------------------------------------------------
+
+The first M1 pull-up was a long pfet (1.5/1). Its current moves by a factor of three over the corners, so the M1
+current fell in 2.3 ns at tt (under the 3 ns ramp budget) and in 5 ns at ss, where the slow turn-off carried VVDD
+further past MS_START. The pull-up is now an nfet follower (0.42/2) whose current moves by about 15% over the
+corners, with a weak pfet keeper that finishes the swing and holds the gate at VDDL.
+
+The follower first fed the gate through a pfet switch. A pfet passing a node below one threshold barely
+conducts, so the gate rose at 0.05 V/ns and M1 took 9 ns (tt) to 15 ns (ss) to turn off in a scratch run of the
+power path. The switch is now an nfet driven by the complement of the enable.
+
+M1 is still on when VVDD crosses REF2 at ss
+-------------------------------------------
+
+At ss, 1.62 V and -40 C, MS_START trips only about 80 mV below REF2. M1 and M2 together raise VVDD at about
+0.1 V/ns, so during the detector delay and the M1 turn-off VVDD passes REF2 while M1 still carries about 0.4 mA
+(figure ``i1_at_ref2_ua`` of the wake bench). The wake itself completes and every locked row holds, but M2 never
+carries the domain alone through the window. The own row m1_off_at_ref2 holds M1 to 50 uA at REF2 and stands in
+signoff/pending at ss. The fix lies in starting M1's turn-off lower than REF1 by the rise during the detector
+delay and the ramp-off.

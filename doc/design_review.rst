@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was broken against the specification before any design work, and once more later from the plan alone.
+Each finding below was worked as a concrete case. The table keeps the case, its severity, what changed in the
+design and the run that now covers it. The last column says whether that run exists in the project yet.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M2's gate moved from VDDL to vbp_nl only at MS_START. About 1 pF discharging through the 25 uA diode made
+       M2 conduct 15 to 35 ns late, and the wake took 60 to 80 ns.
+     - high
+     - M2 sits on vbp_nl from the first PRE_BOOST cycle (nl_on). A start-up boost in the bias pulls vbp_nl within
+       4 ns.
+     - wake bench figure ``m2_settle_ns`` and the locked row wake_time (run at every corner).
+   * - R2
+     - MS_END switched M3 with VVDD 0.2 to 0.4 V below VDD. M3 moved 4 to 8 pC in under 1 ns and rang the package
+       at 150 mV.
+     - high
+     - MS_END reaches only the sequencer. M3 turns on at post_on, after M2 has closed the gap during the
+       synchroniser's delay, with a 20 ns gate ramp.
+     - locked rows vgnd_pp, vddl_pp and vvdd_dip (every corner). The own row for a wake that finds VVDD at 1.5 V
+       is not built yet (listed in signoff/pending).
+   * - R3
+     - The bias restarted from off at det_en. 10 uA into 1.2 pF of mirror gates took 80 ns, so both steps timed out.
+     - high
+     - iref flows into its diode in every state from its own supply. Only the mirror branches switch.
+     - trip bench figure ``bias_settle_ns``; wake bench figure ``timeout`` held to 0 by the own row no_timeout.
+   * - R4
+     - ACTIVE turned the bias off while M3's gate hung on a starved driver, so the gate drifted within tens of
+       microseconds.
+     - high
+     - Every gate has an unstarved keeper in every state. The ramps come from long-channel devices, not the bias.
+     - drop bench, ACTIVE held for 2 us (locked row header_drop, figure ``g3_drift_mv``).
+   * - R5
+     - A sleep in a wake step dropped det_en with arm, so a bias-driven ramp stopped and 1.5 to 2.5 mA stepped off.
+     - high
+     - SLEEP keeps det_en for two cycles. The turn-off ramps no longer need the bias at all (see C2).
+     - sequencer bench (every cycle of a wake interrupted by sleep). The analog mode-change rows are not built yet
+       (listed).
+   * - R6
+     - REF1 at 0.4 V against pfet thresholds of 0.5 to 0.95 V left a trip gap of 0.07 V at ss.
+     - high
+     - REF1 from a wide pfet_01v8 diode, REF2 from a wide, long lvt diode, both at low current.
+     - locked row trip_gap at every corner; the sf, -40 C crossing is a scratch run outside CI.
+   * - R7
+     - The MS_END OTA ran its pair in triode near 1.4 V of common mode.
+     - high
+     - pfet_01v8_lvt loads keep pair and load in saturation.
+     - trip bench figure ``headroom_mv`` at every corner.
+   * - R8
+     - A 2 ns gate ramp gave a 0.7 to 1 ns current ramp and 75 mV of ring on VGND.
+     - high
+     - Current ramps of 3 ns or more. The M1 drive crosses the dead band quickly and the conducting band slowly,
+       because its ramp capacitor is a pfet that only forms a channel below VDDL minus one threshold.
+     - wake bench figures ``i1_rise_ns``, ``i1_fall_ns``, ``i2_rise_ns``, ``i3_rise_ns``; locked row vgnd_pp.
+   * - R9
+     - M1 at 2.5 to 3 mA overshot REF1 by 0.3 V.
+     - medium
+     - M1 adds about 1 mA to M2's 1.5 mA.
+     - wake bench figure ``vvdd_at_m1_off_mv``.
+   * - R10
+     - The CI estimate left out the model's own runs and the fault that moves the model.
+     - low
+     - 29 wake-length runs are counted.
+     - CI time in the README (the model is not built yet).
+   * - R11
+     - M3 at L = 0.15 um leaked 50 uA at ff, 85 C and had no drop margin at ss.
+     - high
+     - Every pfet_01v8 across the supply in sleep has L of 0.18 um or more. M3 is 2000 um at L = 0.18 um.
+     - locked rows header_drop and sleep_current.
+
+Second review
+-------------
+
+RESULTS_C

@@ -1,0 +1,196 @@
+"""Figures of the wake bench, printed as name = value."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.prbs import check_domain
+from measure.waveform import (
+    WaveformError,
+    clip,
+    dip,
+    fall_end,
+    fall_time,
+    first_crossing,
+    mean,
+    peak_to_peak,
+    read_table,
+    rise_time,
+    settle_time,
+    value_at,
+)
+
+COLUMNS = (
+    "time", "wake", "clk", "ready", "det_en", "ms_start", "ms_end", "ref2",
+    "vvdd", "vgnd", "vddl", "prbs", "i_vdda", "i_m1", "i_m2", "i_m3",
+)
+AFTER_READY = 20e-9
+RAIL_TOLERANCE = 0.05
+SEGMENT_FLOOR = 10e-6
+
+
+def wake_time(t, wake, ready, rail, vdd):
+    """From the wake edge to the later of ready rising and rail settling at 95% of vdd, or None."""
+    start = first_crossing(t, wake, vdd / 2, "rising")
+    if start is None:
+        return None
+    ready_time = first_crossing(t, ready, vdd / 2, "rising", after=start)
+    settled = settle_time(t, rail, (1 - RAIL_TOLERANCE) * vdd)
+    if ready_time is None or settled is None:
+        return None
+    return max(ready_time, settled) - start
+
+
+def rail_held(t, rail, start, vdd):
+    _, values = clip(t, rail, start, None)
+    return bool(np.all(np.abs(values - vdd) <= RAIL_TOLERANCE * vdd))
+
+
+def reach_time(t, y, start, level):
+    """First time from start on at which y reaches level."""
+    if value_at(t, y, start) >= level:
+        return start
+    return first_crossing(t, y, level, "rising", after=start)
+
+
+def measure(table, vdd):
+    """Returns the figures in print order and notes on what could not be measured."""
+    table.require(COLUMNS)
+    t = table.time
+    half = vdd / 2
+    rail = table["vvdd"] - table["vgnd"]
+    figures = {}
+    notes = []
+
+    # window
+    wake_edge = first_crossing(t, table["wake"], half, "rising")
+    if wake_edge is None:
+        notes.append("wake never rises, so the window is the whole record")
+    start = float(t[0]) if wake_edge is None else wake_edge
+    ready_time = first_crossing(t, table["ready"], half, "rising", after=start)
+    if ready_time is None:
+        notes.append("ready never rises, so the window runs to the end of the record")
+        stop = float(t[-1])
+    else:
+        stop = min(ready_time + AFTER_READY, float(t[-1]))
+
+    # woke
+    woke = ready_time is not None
+    if woke and not rail_held(t, rail, ready_time, vdd):
+        notes.append("VVDD - VGND leaves 5% of VDD after ready")
+        woke = False
+    if woke:
+        passed, bits = check_domain(t, table["clk"], table["prbs"], ready_time, vdd)
+        if not passed:
+            notes.append(f"PRBS check fails on {bits.size} sampled bits")
+            woke = False
+    figures["woke"] = int(woke)
+
+    # rail bounce
+    figures["vgnd_pp_mv"] = 1e3 * peak_to_peak(t, table["vgnd"], start, stop)
+    figures["vddl_pp_mv"] = 1e3 * peak_to_peak(t, table["vddl"], start, stop)
+    figures["vvdd_dip_mv"] = 1e3 * dip(t, rail, start, stop)
+
+    # wake time and bias
+    if wake_edge is not None:
+        elapsed = wake_time(t, table["wake"], table["ready"], rail, vdd)
+        if elapsed is not None:
+            figures["wake_ns"] = 1e9 * elapsed
+        bias_stop = float(t[-1]) if ready_time is None else ready_time
+        if bias_stop > start:
+            figures["bias_ua"] = 1e6 * mean(t, table["i_vdda"], start, bias_stop)
+
+    # noise-limit segment settling
+    _, m2_window = clip(t, table["i_m2"], start, stop)
+    m2_peak = float(m2_window.max())
+    det_edge = first_crossing(t, table["det_en"], half, "rising", after=start)
+    if det_edge is not None and m2_peak >= SEGMENT_FLOOR:
+        reached = reach_time(t, table["i_m2"], det_edge, 0.9 * m2_peak)
+        if reached is not None:
+            figures["m2_settle_ns"] = 1e9 * (reached - det_edge)
+
+    # segment current edges
+    edges = (
+        ("i1_rise_ns", "i_m1", rise_time),
+        ("i1_fall_ns", "i_m1", fall_time),
+        ("i2_rise_ns", "i_m2", rise_time),
+        ("i3_rise_ns", "i_m3", rise_time),
+    )
+    for name, column, edge_time in edges:
+        _, window = clip(t, table[column], start, stop)
+        if window.max() < SEGMENT_FLOOR:
+            continue
+        duration = edge_time(t, table[column], start, stop)
+        if duration is not None:
+            figures[name] = 1e9 * duration
+
+    # pre-boost hand-off
+    _, m1_window = clip(t, table["i_m1"], start, stop)
+    if m1_window.max() >= SEGMENT_FLOOR:
+        m1_off = fall_end(t, table["i_m1"], start, stop)
+        if m1_off is not None:
+            figures["vvdd_at_m1_off_mv"] = 1e3 * value_at(t, rail, m1_off)
+    end_edge = first_crossing(t, table["ms_end"], half, "rising", after=start)
+    if end_edge is not None:
+        figures["i1_at_ms_end_ua"] = 1e6 * value_at(t, table["i_m1"], end_edge)
+    if wake_edge is not None:
+        above_ref2 = rail - (table["ref2"] - table["vgnd"])
+        ref2_passed = first_crossing(t, above_ref2, 0.0, "rising", after=wake_edge)
+        if ref2_passed is not None:
+            figures["i1_at_ref2_ua"] = 1e6 * value_at(t, table["i_m1"], ref2_passed)
+
+    return figures, notes
+
+
+def supply_voltage(text):
+    try:
+        vdd = float(text)
+    except (TypeError, ValueError):
+        raise WaveformError(f"VDD '{text}' is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise WaveformError(f"VDD '{text}' is not a positive voltage")
+    return vdd
+
+
+def format_figure(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value + 0.0:.4f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.wake", description="Print the wake bench figures.")
+    parser.add_argument("--file", help="wrdata table (default $SIGNOFF_DIR/wake.dat)")
+    parser.add_argument("--vdd", help="supply in V (default $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.file:
+            path = Path(args.file)
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / "wake.dat"
+        else:
+            raise WaveformError("no input: give --file or set SIGNOFF_DIR")
+        vdd_text = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+        if vdd_text is None:
+            raise WaveformError("no supply: give --vdd or set SIGNOFF_VDD")
+        vdd = supply_voltage(vdd_text)
+        figures, notes = measure(read_table(path), vdd)
+    except WaveformError as error:
+        print(f"measure.wake: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"measure.wake: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+* Artrise header: pre-boost, noise-limit and post-boost segments
+.subckt header VDDL VVDD g1 g2 g3
+
+* pre-boost M1: 5 um adds about 0.7 mA at tt with the gate at VGND (0.4 mA ss, 1 mA ff),
+* small enough that it is off again before VVDD reaches REF2 at tt and ff;
+* L = 0.18 keeps its sleep leakage in the 0.14 nA/um class
+xm1 VVDD g1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=2
++ ad=0.725 as=1.45 pd=5.58 ps=11.16
+
+* noise-limit M2: 60 times the 4 um bias diode at the same L, 1.5 mA;
+* L = 0.5 for output resistance and a matched mirror
+xm2 VVDD g2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60
++ ad=34.8 as=35.96 pd=257.4 ps=265.98
+
+* post-boost M3: 2000 um for 2.5 ohm at ss, -40 C (25 mV of the 36 mV drop at 10 mA);
+* L = 0.18 for 0.3 uA of leakage at ff, 85 C
+* the kit's models stop at 1 mm of width, so M3 is four 500 um devices
+xm3a VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
++ ad=75.4 as=75.4 pd=527.54 ps=527.54
+xm3b VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
++ ad=75.4 as=75.4 pd=527.54 ps=527.54
+xm3c VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
++ ad=75.4 as=75.4 pd=527.54 ps=527.54
+xm3d VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
++ ad=75.4 as=75.4 pd=527.54 ps=527.54
+.ends

@@ -1,0 +1,50 @@
+* Artrise segment driver: MS_START latch and ramped gate drives for M1 and M3
+.subckt seg_driver VDDL VGND arm post_on ms_start g1 g3
+
+* start latch
+* seen_b = !(arm & (ms_start | seen)): set by ms_start while armed, cleared by arm itself
+xl1 seen_b ms_start lp1 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl2 lp1 seen VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3 seen_b arm VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xl4 seen_b ms_start ln1 VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xl5 seen_b seen ln1 VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xl6 ln1 arm VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl7 seen seen_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xl8 seen seen_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* M1 enable: m1_on = arm & !seen
+xa1 m1_off arm VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xa2 m1_off seen_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xa3 m1_off arm an1 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xa4 an1 seen_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xa5 m1_on m1_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xa6 m1_on m1_off VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* M1 gate drive
+* long-channel limiters set the slew without the bias, so the ramp also runs with det_en low
+* pull-down: nfet 0.42/2 at full gate drive, about 25 uA at every corner
+xd1 g1 m1_on dn1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2 dn1 VDDL VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-up: an nfet follower 0.42/1.5 lifts the gate to about VDDL minus one nfet threshold,
+* with about 35 uA at every corner, so the 3 ns turn-off ramp hardly moves with process
+xd3 g1 m1_off dp1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4 dp1 VDDL VDDL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* keeper: completes the swing to VDDL and holds it, 3 uA tt
+xd9 g1 m1_on dk1 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd10 dk1 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ramp capacitor: a pfet whose channel forms only below VDDL minus one threshold,
+* so the gate crosses the dead band quickly and the conducting band slowly (120 fF there)
+xc1 VDDL g1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=3.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* M3 gate drive
+* about 4 pF of gate; 0.3 mA limiters give a 20 ns swing, slow enough that M2
+* replaces the charge M3's overlap capacitance takes from VVDD
+xi1 post_b post_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi2 post_b post_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi3 post_c post_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi4 post_c post_b VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5 g3 post_c dn3 VGND sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd6 dn3 VDDL VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd7 g3 post_c dp3 VDDL sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xd8 dp3 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends

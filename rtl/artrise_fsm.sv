@@ -1,0 +1,165 @@
+`timescale 1ns/1ps
+
+// Wake sequencer of the power-gating header. A wake walks the lane through
+// PRE_BOOST, NOISE_LIMIT and POST_BOOST into ACTIVE, each step ending on its
+// synchronised detector or on a cycle count that also raises timeout. Every
+// output is a flop loaded from the decode of the next state, and a sleep keeps
+// det_en for two more cycles so that the segments ramp off on a live bias.
+
+module artrise_fsm (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic wake,
+    input  logic ms_start,
+    input  logic ms_end,
+    output logic det_en,
+    output logic nl_on,
+    output logic arm,
+    output logic post_on,
+    output logic ready,
+    output logic timeout
+);
+
+    // Step lengths in cycles, counted from entry
+    localparam logic [3:0] SLEEP_TAIL_CYCLES  = 4'd2;
+    localparam logic [3:0] PRE_BOOST_CYCLES   = 4'd10;
+    localparam logic [3:0] NOISE_LIMIT_CYCLES = 4'd12;
+    localparam logic [3:0] POST_BOOST_CYCLES  = 4'd2;
+
+    typedef enum logic [2:0] {
+        SLEEP       = 3'd0,
+        PRE_BOOST   = 3'd1,
+        NOISE_LIMIT = 3'd2,
+        POST_BOOST  = 3'd3,
+        ACTIVE      = 3'd4
+    } state_t;
+
+    state_t     state, state_next;
+    logic [3:0] remaining, remaining_next;
+    logic       timeout_next;
+    logic       reset_n;
+    logic [1:0] reset_sync;
+    logic [1:0] start_sync;
+    logic [1:0] end_sync;
+    logic       start_seen;
+    logic       end_seen;
+
+    // Reset synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Detector synchronisers
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            start_sync <= 2'b00;
+            end_sync   <= 2'b00;
+        end else begin
+            start_sync <= {start_sync[0], ms_start};
+            end_sync   <= {end_sync[0], ms_end};
+        end
+    end
+
+    assign start_seen = start_sync[1];
+    assign end_seen   = end_sync[1];
+
+    // Next state
+    always_comb begin
+        state_next     = state;
+        remaining_next = (remaining == 4'd0) ? 4'd0 : remaining - 4'd1;
+        timeout_next   = timeout;
+
+        case (state)
+            SLEEP: begin
+                // The tail ignores wake until it has run out, so det_en stays
+                // high straight into PRE_BOOST when wake is already back.
+                if (remaining <= 4'd1 && wake) begin
+                    state_next     = PRE_BOOST;
+                    remaining_next = PRE_BOOST_CYCLES;
+                    timeout_next   = 1'b0;
+                end
+            end
+
+            PRE_BOOST: begin
+                if (!wake) begin
+                    state_next     = SLEEP;
+                    remaining_next = SLEEP_TAIL_CYCLES;
+                end else if (remaining == PRE_BOOST_CYCLES) begin
+                    state_next = PRE_BOOST;
+                end else if (start_seen || end_seen || remaining == 4'd1) begin
+                    state_next     = NOISE_LIMIT;
+                    remaining_next = NOISE_LIMIT_CYCLES;
+                    timeout_next   = !(start_seen || end_seen);
+                end
+            end
+
+            NOISE_LIMIT: begin
+                if (!wake) begin
+                    state_next     = SLEEP;
+                    remaining_next = SLEEP_TAIL_CYCLES;
+                end else if (end_seen || remaining == 4'd1) begin
+                    state_next     = POST_BOOST;
+                    remaining_next = POST_BOOST_CYCLES;
+                    timeout_next   = timeout || !end_seen;
+                end
+            end
+
+            POST_BOOST: begin
+                if (!wake) begin
+                    state_next     = SLEEP;
+                    remaining_next = SLEEP_TAIL_CYCLES;
+                end else if (remaining == 4'd1) begin
+                    state_next     = ACTIVE;
+                    remaining_next = 4'd0;
+                end
+            end
+
+            ACTIVE: begin
+                if (!wake) begin
+                    state_next     = SLEEP;
+                    remaining_next = SLEEP_TAIL_CYCLES;
+                end
+            end
+
+            default: begin
+                state_next     = SLEEP;
+                remaining_next = 4'd0;
+            end
+        endcase
+    end
+
+    // State and output registers
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state     <= SLEEP;
+            remaining <= 4'd0;
+            det_en    <= 1'b0;
+            nl_on     <= 1'b0;
+            arm       <= 1'b0;
+            post_on   <= 1'b0;
+            ready     <= 1'b0;
+            timeout   <= 1'b0;
+        end else begin
+            state     <= state_next;
+            remaining <= remaining_next;
+            timeout   <= timeout_next;
+
+            det_en  <= (state_next == SLEEP && remaining_next != 4'd0)
+                    || state_next == PRE_BOOST
+                    || state_next == NOISE_LIMIT
+                    || state_next == POST_BOOST;
+            nl_on   <= state_next == PRE_BOOST
+                    || state_next == NOISE_LIMIT
+                    || state_next == POST_BOOST;
+            arm     <= state_next == PRE_BOOST && remaining_next != PRE_BOOST_CYCLES;
+            post_on <= state_next == POST_BOOST || state_next == ACTIVE;
+            ready   <= state_next == ACTIVE;
+        end
+    end
+
+endmodule
