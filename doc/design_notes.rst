@@ -39,3 +39,19 @@ At ss, 1.62 V and -40 C, MS_START trips only about 80 mV below REF2. M1 and M2 t
 carries the domain alone through the window. The own row m1_off_at_ref2 holds M1 to 50 uA at REF2 and stands in
 signoff/pending at ss. The fix lies in starting M1's turn-off lower than REF1 by the rise during the detector
 delay and the ramp-off.
+
+REF2 sat too low with the lvt diode's body at VGND
+--------------------------------------------------
+
+With its body at VGND, the lvt diode of ref_end sits near 1.3 V above its body, and the body effect pulled REF2
+down by 0.15 to 0.2 V (0.97 V at ss). The trip gap at ss then fell below 100 mV. The diode's body is now tied to
+its source, which in layout means its own p-well in a deep n-well, and REF2 is 1.36 V (tt), 1.11 V (ss) and
+1.60 V (ff).
+
+A faster M3 pull-down made the M3 current step worse
+----------------------------------------------------
+
+M3's current rose in about 1.5 ns against the 3 ns budget. Doubling the M3 pull-down to 0.6 mA, so that M3 would
+conduct before M2 parks, made it 1.1 ns in a tt run. The step comes from the last 25 mV between VVDD and VDDL,
+which M2 in deep triode does not close. A faster gate only makes M3's conductance pass M2's sooner. The pull-down
+stays at 0.3 mA and the row stays open.

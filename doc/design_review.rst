@@ -84,4 +84,63 @@ Findings on the first plan
 Second review
 -------------
 
-RESULTS_C
+A second reading of the plan against the specification found three more cases. Each was run on the shortest
+bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss, REF1 and REF2 are only about 0.17 V apart, and M1 and M2 together raise VVDD at about 0.1 V/ns. The
+       detector delay and M1's turn-off then carry VVDD past REF2 with M1 still on, so M2 never carries the domain
+       alone. No locked row sees it, because the wake still completes.
+     - medium
+     - Still open. M1 was cut to 5 um and given a turn-off of about 3 ns that hardly moves with process, which
+       brings M1 under 15 uA at REF2 at tt and ff. At ss MS_START itself trips after VVDD crosses REF2, so the
+       turn-off must start below REF1 by the rise during the detector delay and the ramp.
+     - own row m1_off_at_ref2 (figure ``i1_at_ref2_ua``) at every corner: 14.7 uA tt, 0.04 uA ff, 287 uA ss,
+       listed in signoff/pending.
+   * - C2
+     - rst_n asserted in a wake step drops det_en with the other outputs at once, so a turn-off ramp that runs on
+       the bias would step 2.5 mA off and ring VGND at about 98 mV.
+     - high
+     - Fixed. No turn-off ramp needs the bias, det_en or the clock. M1 turns off through an nfet follower, M3
+       through long-channel limiters, and M2's gate is parked by a long-channel pull-up and then clamped, all
+       powered straight from the rails.
+     - own rows reset_in_step_vgnd, reset_in_step_vddl and reset_in_step_woke: rst_n asserted at 30, 52, 56 and
+       60 ns of the wake, which hits PRE_BOOST, NOISE_LIMIT and POST_BOOST at every corner. The same rows exist for
+       wake dropped in each step (sleep_in_step_*).
+   * - C3
+     - M3's channel takes 25 mV of the 36 mV drop at 10 mA, and an extraction without wire resistance would hide
+       the 1 ohm or more that ten squares of metal add.
+     - medium
+     - M3's metal is budgeted at 0.7 ohm in all. The core netlist carries it now as 0.35 ohm in each header bus,
+       and the drop row is met with it (31.9 mV at ss). The layout is not drawn yet, so the extraction with wire
+       resistance that must replace the estimate is still to come.
+     - locked row header_drop on the schematic with the bus estimate; the header's layout and its resistive
+       extraction are listed in signoff/pending.
+
+Runs that exist
+---------------
+
+The wake, drop, sleep, trip and sequencer benches exist and run in CI at tt, ss and ff, with 20 mismatch seeds of
+the wake bench at tt. Every figure is from the schematic, with junction areas and estimated wire loads. The layouts,
+the Verilog-A model, the sequencer's stock flow, the planted faults, the detector enable rows and the crossing runs
+of each block's shortest bench do not exist yet. The detector blocks alone were run at the crossings (sf at -40 C,
+fs and ss at 85 C, ff at -40 C and ff at 1.62 V, 85 C) in scratch decks, and their trip gap held there, with the
+least at 196 mV (sf, -40 C, 1.62 V). Those scratch runs are not part of the project.
+
+Open budgets
+------------
+
+Four budgets of the plan are missed on the schematic and stand as own rows in signoff/pending. M2 settles to 90%
+in 4.4 ns at ss against 4 ns, and its current rises in 2.3 to 2.6 ns against 3 ns, because the boost that pulls
+M2's 1 pF gate in time also makes the rise short. M3's current rises in about 1.5 ns, because in a wake it only
+closes the last 25 mV that M2 leaves in deep triode. The MS_START detector's tail sits 36 mV into triode at ff,
+85 C, where REF1 falls to about 0.56 V. The detector still trips there with 45 mV of hysteresis.

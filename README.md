@@ -32,7 +32,57 @@ Ground Bounce Noise" (ISLPED 2010), Section 3.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make test` (the CI command, `signoff run signoff/artrise.toml`) on
+2026-12-24 at commit "Main job target tolerates open rows; plot of a typical wake", on the schematic (junction
+areas and estimated wire loads, no layout extracted yet). Worst is the worst value over the corners tt (1.80 V,
+27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C) where the row applies.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| domain wakes, VVDD within 5%, PRBS correct | 1 | 1 | every corner | met |
+| VGND peak-to-peak during wake-up | at most 90 mV | 43.2 mV | ff | met |
+| VGND peak-to-peak, 20 mismatch seeds | at most 90 mV | 39.2 mV | tt | met |
+| VDDL peak-to-peak during wake-up | at most 150 mV | 57.3 mV | ff | met |
+| wake edge to ready, VVDD within 5% | at most 60 ns | 46.6 ns | ss | met |
+| VVDD dip during wake-up | at most 20 mV | 13.0 mV | ff | met |
+| header drop at 10 mA | at most 36 mV | 31.9 mV | ss | met |
+| sleep current from VDD | at most 3 uA | 0.31 uA | ff | met |
+| detector, reference and bias current during wake-up | at most 200 uA | 111.6 uA | tt | met |
+| MS_END above MS_START | at least 100 mV | 169.5 mV | ss | met |
+| VGND peak-to-peak, stretch | at most 50 mV | 43.2 mV | ff | met (stretch) |
+| sequencer testbench failures | 0 | 0 | RTL | met |
+| unknown outputs after reset (Icarus) | 0 | 0 | RTL | met |
+| model against extracted transistors | at most 25% | | | not built |
+| sequencer through the stock flow | no violation, no negative slack | | | not built |
+
+At typical every transistor row of the specification is met, and so is every one at ss and ff. The own rows of the
+project (mode changes, and the budgets of the design review) are in signoff/artrise.toml. Of those, the M1 current
+at REF2 is missed at ss (287 uA against 50 uA), M2's settling at ss (4.4 ns against 4 ns), the current rise of M2
+(2.3 ns) and of M3 (1.4 ns) against 3 ns, and the MS_START detector's headroom at ff (-36 mV). signoff/pending
+lists each with its reason, and doc/design_review.rst explains them. The CI run took 4 min 11 s on 8 cores.
+
+![VVDD, VGND and VDDL during a wake at typical](doc/wake_tt.png)
+
+The plot comes from `make wake` (`signoff sim signoff/artrise.toml wake --corner tt`), on the schematic. VGND and
+VDDL are shown about their means. The large spike near 23 ns is M2 turning on, and the steady ripple after the wake
+is the PRBS domain switching at 250 MHz.
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| wake | the whole lane (benches/lane.spice): board supply and ground behind the package model, the 10 mA neighbour, iref from its own supply, clk, rst_n and wake through 50 ohm with 100 ps edges, the sequencer RTL in Icarus through d_cosim, every analog block as transistors and the PRBS domain; it starts asleep with VVDD at 0 V, wakes at 20 ns and runs 280 ns | woke, vgnd_pp_mv, vddl_pp_mv, wake_ns, vvdd_dip_mv, bias_ua, timeout, segment current rise and fall times, m2_settle_ns, vvdd_at_m1_off_mv, i1_at_ref2_ua |
+| drop | ACTIVE control levels held for 2 us through the sequencer's output buffers, 10 mA beside the domain | drop_mv, g3_drift_mv |
+| sleep | SLEEP control levels through the same buffers, VVDD pulled to VGND through 1 kohm, current averaged over the last 200 ns of a 1 us transient | sleep_ua, sleep_vdda_ua |
+| trip | the core with its segments off and VVDD swept by a 1 V/us triangle, then a 0.1 V/ns ramp | ms_start_mv, ms_end_mv, trip_gap_mv, hysteresis_mv, headroom_mv, bias_settle_ns, delay_start_ns, delay_end_ns |
+| fsm | the sequencer's self-checking testbench and reset test in Icarus | failures, unknown_outputs |
+
+The wake bench also runs the mode changes as own rows: wake dropped for 12 ns at 30, 52, 56 and 60 ns, rst_n asserted
+for 8 ns at the same times, and wakes that find VVDD at 0.8 V and 1.5 V. It prints which step each interruption
+hit (interrupted_step), and the four times hit PRE_BOOST, NOISE_LIMIT and POST_BOOST at every corner (NOISE_LIMIT
+lasts a single cycle at ss). The drop and sleep benches drive the sequencer's output levels from sources rather than
+running the sequencer, because in those states it holds them static. The iref source sits on its own supply, so its
+10 uA is not part of the sleep current.
 
 ## Running it
 
