@@ -2,26 +2,13 @@
 .include $ROOT/netlists/artrise_core.spice
 
 .param t_sleep=1 t_reset=1 vvdd_start=0
+* the earlier interrupt time as a node voltage, which the control section can read
 vint t_interrupt 0 {min(t_sleep, t_reset)}
 
-* board supply and package
-vbrd brd 0 {vdd}
-rpv brd pv 0.217
-lpv pv vddl 8.18n
-cpv vddl 0 5.32p
-rpg 0 pg 0.217
-lpg pg vgnd 8.18n
-cpg vgnd 0 5.32p
-vda vddl vdda 0
+.include $ROOT/benches/supply.spice
 
 * neighbour lane, 10 mA at the corner's supply
 rnb vddl vgnd {vdd/10m}
-
-* reference current from its own supply
-vrs rsup 0 {vdd}
-irs rsup iref 10u
-rrs rsup iref 10meg
-crs iref 0 1p
 
 * bench clock, reset and wake through 50 ohm with 100 ps edges
 * wake is launched on the falling clock edge at 20 ns

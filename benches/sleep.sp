@@ -1,21 +1,7 @@
 Artrise sleep current, VVDD held at VGND through 1 kohm
 .include $ROOT/netlists/artrise_core.spice
 
-* board supply and package
-vbrd brd 0 {vdd}
-rpv brd pv 0.217
-lpv pv vddl 8.18n
-cpv vddl 0 5.32p
-rpg 0 pg 0.217
-lpg pg vgnd 8.18n
-cpg vgnd 0 5.32p
-vda vddl vdda 0
-
-* reference current from its own supply, not counted in the sleep current
-vrs rsup 0 {vdd}
-irs rsup iref 10u
-rrs rsup iref 10meg
-crs iref 0 1p
+.include $ROOT/benches/supply.spice
 
 * SLEEP control levels through the sequencer's output buffers
 vsl sl 0 0
