@@ -2,11 +2,15 @@ IVERILOG ?= iverilog
 
 RTL := rtl/artrise_fsm.sv rtl/artrise_cosim.sv
 
-.PHONY: all cosim fsm wake pytest signoff test clean
+.PHONY: all setup cosim fsm wake pytest signoff test clean
 
 all: cosim
 
 cosim: build/artrise_cosim.vvp
+
+# Python packages that measure/ and the tests import
+setup:
+	python3 -m pip install -q -r requirements.txt
 
 build/artrise_cosim.vvp: $(RTL) | build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
@@ -15,7 +19,7 @@ fsm:
 	bash tb/run_fsm.sh
 
 # main job: one wake at typical, its figures and a plot of the rails
-wake: all
+wake: setup all
 	signoff sim signoff/artrise.toml wake --corner tt --samples 0 || \
 	    echo "wake: some rows are missed at tt; signoff/pending lists them"
 	python3 -m measure.plot build/signoff/artrise.sim.wake/spec/wake/tt/wake.dat doc/wake_tt.png --vdd 1.8
@@ -31,7 +35,7 @@ signoff: all
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: all pytest signoff
+test: setup all pytest signoff
 
 build:
 	mkdir -p build
