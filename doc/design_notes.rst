@@ -55,3 +55,13 @@ M3's current rose in about 1.5 ns against the 3 ns budget. Doubling the M3 pull-
 conduct before M2 parks, made it 1.1 ns in a tt run. The step comes from the last 25 mV between VVDD and VDDL,
 which M2 in deep triode does not close. A faster gate only makes M3's conductance pass M2's sooner. The pull-down
 stays at 0.3 mA and the row stays open.
+
+The MS_START tail fell into triode at ff
+----------------------------------------
+
+At ff, 85 C, REF1 drops to about 0.55 V while the lvt pair still needs 0.40 to 0.47 V of Vgs, so the tail node sat
+about 0.1 V above VGND. The 4/0.5 tail with a 2 um switch needed more than that, and the trip bench read -36 mV of
+headroom. The MS_START tail is now one 3/0.25 finger, whose higher threshold on the shared mirror line gives a lower
+Vdsat, with a 6 um switch, and the pair is 14/0.375. The headroom is now positive at tt, ss and ff. At the fs, 85 C
+crossing a scratch run still reads -39 mV, and the crossing runs stay listed. A wider output pfet (3/0.18) also
+took the MS_START delay at ss from 2.05 to 1.85 ns.

@@ -15,12 +15,18 @@ xi4 nl_b nl_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.12
 xdi iref iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * detector tails
-* four unit fingers each, 20 uA (tails budget 40 uA); the drain-side switch keeps the mirror
-* gate on the line in sleep, so only the drain moves when det_en rises
-xts ts iref VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-* 2 um switch drops about 10 mV at 20 uA, which the ms_start tail can spare at low REF1
-xss tail_start det_en ts VGND sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The drain-side switches keep each mirror gate on the line in sleep, so only the drain moves
+* when det_en rises.
+* 3/0.25, one finger, 14 to 18 uA (tails budget 40 uA): at this length the threshold is higher,
+* so on the line's gate voltage Vdsat falls to about 115 mV at 85 C (150 mV for the 0.5 um
+* unit) and the tail stays saturated with REF1 at 0.55 V at ff. Shorter lengths lose so much
+* output resistance that REF1's start overshoot holds the tail current outside 5% past 3 ns at ss.
+xts ts iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 6 um switch drops about 2 mV, which the ms_start tail cannot spare at low REF1
+xss tail_start det_en ts VGND sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* four unit fingers, 20 uA; REF2 leaves the ms_end tail ample headroom
 xte te iref VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* 2 um switch, about 10 mV at 20 uA
 xse tail_end det_en te VGND sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ref2 sink

@@ -2,15 +2,15 @@
 .subckt cmp_hyst VDDA VGND inp inn tail en out
 
 * input pair
-* 12/0.375 in two fingers: 4.5 um2 each for about 3.6 mV of the 5 mV offset sigma, W/L = 32
+* 14/0.375 in two fingers: 5.25 um2 each for about 3.3 mV of the 5 mV offset sigma, W/L = 37
 * for a low Vgs at the 0.55 V input common mode of MS_START; W is held down because the
 * fringe capacitance of the inp drain dominates the output node and so the delay
-xpn mir inn tail VGND sky130_fd_pr__nfet_01v8_lvt w=12 l=0.375 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xpp oa inp tail VGND sky130_fd_pr__nfet_01v8_lvt w=12 l=0.375 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xpn mir inn tail VGND sky130_fd_pr__nfet_01v8_lvt w=14 l=0.375 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xpp oa inp tail VGND sky130_fd_pr__nfet_01v8_lvt w=14 l=0.375 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * mirror load
 * lvt 2/0.5: Vsg stays near 0.9 V at ss and sf, so the pair keeps its drain headroom with
-* inn at REF2; with the pair this gives about 4.5 mV of offset sigma at tt
+* inn at REF2; with the pair this gives about 4.3 mV of offset sigma at tt
 xld mir mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlo oa mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -29,9 +29,10 @@ xpd1 mir en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 xpd2 oa en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverter
-* 1/0.18 pfet: drives the buffer, the start latch and 100 um of wire in about 0.5 ns
-xip out oa VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.42/1 nfet: weak, so the switching point sits near VDDA - 0.9 V and the crowbar peaks
-* at 5 uA (tt, 15 uA ff)
+* 3/0.18 pfet: drives the buffer, the start latch and 100 um of wire fast enough that the
+* MS_START delay at ss is 1.85 ns rather than 2.2 ns with 1 um
+xip out oa VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 0.42/1 nfet: weak, so the switching point sits near VDDA - 0.85 V and the crowbar peaks
+* at 6.5 uA (tt, 18 uA ff)
 xin out oa VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
