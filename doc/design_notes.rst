@@ -65,3 +65,15 @@ headroom. The MS_START tail is now one 3/0.25 finger, whose higher threshold on 
 Vdsat, with a 6 um switch, and the pair is 14/0.375. The headroom is now positive at tt, ss and ff. At the fs, 85 C
 crossing a scratch run still reads -39 mV, and the crossing runs stay listed. A wider output pfet (3/0.18) also
 took the MS_START delay at ss from 2.05 to 1.85 ns.
+
+M2's turn-on rang the package
+-----------------------------
+
+With M2 at 240/0.5 (about 1 pF of gate), the boost that pulls vbp_nl to 90% within 4 ns needed ten copies of the
+diode and its sink, and M2's current then rose in 2.3 to 2.6 ns. That step was the largest single event on VGND
+(38.7 mV at tt, 43.2 mV at ff). M2 is now 120/0.25 with a 2/0.25 diode, the same 1:60 ratio, so its gate is about
+0.25 pF, and the boost is four copies (100 uA) with a 100 fF kick across the dead band. VGND peak-to-peak fell to
+about 24 mV at tt and the VDDA current during a wake to about 90 uA. The plan asked for L of 0.5 um or more for
+M2's output resistance. At 0.25 um M2 still carries 1.5 to 1.7 mA over the corners, which the wake rows accept.
+The rise is now 3.0 ns at tt but stays under 3 ns at ss and ff, and the M1 pull-up was lengthened to 0.42/1.65 to
+keep M1's turn-off at 3 ns at ss, where the faster rail made it 2.9 ns.

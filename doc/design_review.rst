@@ -139,8 +139,9 @@ least at 196 mV (sf, -40 C, 1.62 V). Those scratch runs are not part of the proj
 Open budgets
 ------------
 
-Four budgets of the plan are missed on the schematic and stand as own rows in signoff/pending. M2 settles to 90%
-in 4.4 ns at ss against 4 ns, and its current rises in 2.3 to 2.6 ns against 3 ns, because the boost that pulls
-M2's 1 pF gate in time also makes the rise short. M3's current rises in about 1.5 ns, because in a wake it only
-closes the last 25 mV that M2 leaves in deep triode. The MS_START detector's tail sits 36 mV into triode at ff,
-85 C, where REF1 falls to about 0.56 V. The detector still trips there with 45 mV of hysteresis.
+Three budgets of the plan are missed on the schematic and stand as own rows in signoff/pending. M2 settles to 90%
+in 4.1 ns at ss against 4 ns, and its current rises in under 3 ns at ss and ff, because the boost and kick that
+pull M2's gate across its dead band move it by fixed amounts while the dead band itself moves with the pfet
+threshold. M3's current rises in about 1.5 ns, because in a wake it only closes the last 25 mV that M2 leaves in
+deep triode. M2 was also shortened to L = 0.25 um against the plan's 0.5 um, so that its gate needs a gentler
+boost (see doc/design_notes.rst).

@@ -70,11 +70,11 @@ xe11 ref1 dp_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 xe12 ref2 dp VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * M2 gate diode
-* 4/0.5 matches one 4 um finger of M2 (60 fingers), so 25 uA here gives 1.5 mA in M2
-xdm vbp_nl vbp_nl VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.25 matches one 2 um finger of M2 (60 fingers), so 25 uA here gives 1.5 mA in M2
+xdm vbp_nl vbp_nl VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * five unit fingers, 25 uA (vbp_nl budget)
 xvm vm iref VGND VGND sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=5 ad=0.58 as=1.16 pd=5.16 ps=10.32
-* 4 um switch: vbp_nl sits only 0.27 V above VGND at ss, so the stack must drop little
+* 4 um switch: vbp_nl sits only 0.34 V above VGND at ss, so the stack must drop little
 xvs vbp_nl nl_on vm VGND sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * boost window
@@ -112,18 +112,18 @@ xw23 bsk_b bsk VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.24
 xw24 bsk_b bsk VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * M2 gate boost
-* Ten copies of the diode and of its sink pull M2's 1 pF gate down in about 3 ns and settle at
-* the diode's own voltage. The sink pulls from bx, not from vbp_nl: when the window closes the
-* gate opens first and the sink then only discharges bx, so M2 sees no current step.
-* ten 4 um fingers of the diode (boost 250 uA)
-xbd bx vbp_nl VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-* 10 um transmission gate, so the boost diode stays diode-connected at 275 uA
+* Four copies of the diode and of its sink pull M2's 0.25 pF gate down in about 3.5 ns and
+* settle at the diode's own voltage. The sink pulls from bx, not from vbp_nl: when the window
+* closes the gate opens first and the sink then only discharges bx, so M2 sees no current step.
+* four 2 um fingers of the diode (boost 100 uA)
+xbd bx vbp_nl VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* 10 um transmission gate, so the boost diode stays diode-connected at 125 uA
 xbn bx bst vbp_nl VGND sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbp bx bst_b vbp_nl VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* fifty unit fingers, 250 uA during the window only
-xbm bm iref VGND VGND sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=50 ad=7.25 as=7.54 pd=64.5 ps=67.08
-* ten times the main switch, so the stack drops the same at ten times the current
-xbs bx bsk bm VGND sky130_fd_pr__nfet_01v8 w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* twenty unit fingers, 100 uA during the window only
+xbm bm iref VGND VGND sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+* four times the main switch, so the stack drops the same at four times the current
+xbs bx bsk bm VGND sky130_fd_pr__nfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * mirror kick cancellation
 * The sink drains rise when nl_on and bsk switch on, and their fringe capacitance lifts the
@@ -131,19 +131,19 @@ xbs bx bsk bm VGND sky130_fd_pr__nfet_01v8 w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 
 * by about as much, with the same fringe physics across the corners.
 * 6 um against the 25 uA sink and the tails
 xcn nl_b iref nl_b VGND sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 12 um against the 250 uA boost sink
+* 12 um against the 100 uA boost sink; 5 um left M2 settling 4% high
 xcb bsk_b iref bsk_b VGND sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * dead-band kick
-* M2 conducts only in the last 0.3 V of its gate swing; a 200 fF step from kd skips most of
-* the dead band above it but stays inside the band at every corner (0.8 V wide at ff)
+* M2 conducts only in the last 0.3 to 0.4 V of its gate swing; a 100 fF step from kd skips
+* much of the dead band above it but stays inside the band at every corner (0.6 V wide at ff)
 * 0.42/8 source: kd rises over about 15 ns when nl_on falls, so the kick does not step M2 off
 xk0 k0 VGND VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum switch in series with the slow source
 xk1 kd nl_on k0 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1 um pull-down: the kick edge is sharp when nl_on rises
 xk2 kd nl_on VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkc kd vbp_nl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xkc kd vbp_nl sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * park
 * 0.42/1 pull-up, independent of bias and det_en: M2's current falls over 4 ns (ff) to 7 ns (ss)

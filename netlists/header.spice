@@ -7,10 +7,11 @@
 xm1 VVDD g1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=2
 + ad=0.725 as=1.45 pd=5.58 ps=11.16
 
-* noise-limit M2: 60 times the 4 um bias diode at the same L, 1.5 mA;
-* L = 0.5 for output resistance and a matched mirror
-xm2 VVDD g2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60
-+ ad=34.8 as=35.96 pd=257.4 ps=265.98
+* noise-limit M2: 60 times the 2 um bias diode at the same L, 1.5 mA;
+* L = 0.25 keeps the gate near 0.25 pF, so a gentle boost settles it within 4 ns;
+* its sleep leakage does not show in the 0.3 uA at ff, 85 C
+xm2 VVDD g2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=60
++ ad=17.4 as=17.98 pd=137.4 ps=141.98
 
 * post-boost M3: 2000 um for 2.5 ohm at ss, -40 C (25 mV of the 36 mV drop at 10 mA);
 * L = 0.18 for 0.3 uA of leakage at ff, 85 C

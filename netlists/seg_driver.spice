@@ -25,10 +25,10 @@ xa6 m1_on m1_off VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.1
 * pull-down: nfet 0.42/2 at full gate drive, about 25 uA at every corner
 xd1 g1 m1_on dn1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2 dn1 VDDL VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pull-up: an nfet follower 0.42/1.5 lifts the gate to about VDDL minus one nfet threshold,
-* with about 35 uA at every corner, so the 3 ns turn-off ramp hardly moves with process
+* pull-up: an nfet follower 0.42/1.65 lifts the gate to about VDDL minus one nfet threshold,
+* with about 32 uA at every corner, so the 3 ns turn-off ramp hardly moves with process
 xd3 g1 m1_off dp1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4 dp1 VDDL VDDL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4 dp1 VDDL VDDL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1.65 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * keeper: completes the swing to VDDL and holds it, 3 uA tt
 xd9 g1 m1_on dk1 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd10 dk1 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
