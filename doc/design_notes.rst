@@ -33,9 +33,9 @@ power path. The switch is now an nfet driven by the complement of the enable.
 M1 is still on when VVDD crosses REF2 at ss
 -------------------------------------------
 
-At ss, 1.62 V and -40 C, MS_START trips only about 80 mV below REF2. M1 and M2 together raise VVDD at about
-0.1 V/ns, so during the detector delay and the M1 turn-off VVDD passes REF2 while M1 still carries about 0.4 mA
-(figure ``i1_at_ref2_ua`` of the wake bench). The wake itself completes and every locked row holds, but M2 never
+At ss, 1.62 V and -40 C, MS_START trips only about 170 mV below REF2. M1 and M2 together raise VVDD at about
+0.1 V/ns, so by the end of the detector delay VVDD has already passed REF2, and M1 still carries about 0.29 mA
+there (figure ``i1_at_ref2_ua`` of the wake bench). The wake itself completes and every locked row holds, but M2 never
 carries the domain alone through the window. The own row m1_off_at_ref2 holds M1 to 50 uA at REF2 and stands in
 signoff/pending at ss. The fix lies in starting M1's turn-off lower than REF1 by the rise during the detector
 delay and the ramp-off.

@@ -102,9 +102,9 @@ bench that shows it.
        alone. No locked row sees it, because the wake still completes.
      - medium
      - Still open. M1 was cut to 5 um and given a turn-off of about 3 ns that hardly moves with process, which
-       brings M1 under 15 uA at REF2 at tt and ff. At ss MS_START itself trips after VVDD crosses REF2, so the
+       brings M1 under 25 uA at REF2 at tt and ff. At ss MS_START itself trips after VVDD crosses REF2, so the
        turn-off must start below REF1 by the rise during the detector delay and the ramp.
-     - own row m1_off_at_ref2 (figure ``i1_at_ref2_ua``) at every corner: 14.7 uA tt, 0.04 uA ff, 287 uA ss,
+     - own row m1_off_at_ref2 (figure ``i1_at_ref2_ua``) at every corner: 22.6 uA tt, 0.08 uA ff, 286 uA ss,
        listed in signoff/pending.
    * - C2
      - rst_n asserted in a wake step drops det_en with the other outputs at once, so a turn-off ramp that runs on

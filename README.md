@@ -32,24 +32,24 @@ Ground Bounce Noise" (ISLPED 2010), Section 3.
 
 ## Results
 
-Every figure below comes from one run of `make test` (the CI command, `signoff run signoff/artrise.toml`) on
-2026-12-24 at commit "Main job target tolerates open rows; plot of a typical wake", on the schematic (junction
-areas and estimated wire loads, no layout extracted yet). Worst is the worst value over the corners tt (1.80 V,
-27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C) where the row applies.
+Every figure below comes from one run of `make test` (the CI command, which runs `signoff run
+signoff/artrise.toml`) on 2026-12-24 at commit "M2 at L = 0.25 with a gentler boost; M1 pull-up lengthened for its
+turn-off at ss", on the schematic (junction areas and estimated wire loads, no layout extracted yet). Worst is the
+worst value over the corners tt (1.80 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C) where the row applies.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | domain wakes, VVDD within 5%, PRBS correct | 1 | 1 | every corner | met |
-| VGND peak-to-peak during wake-up | at most 90 mV | 43.2 mV | ff | met |
-| VGND peak-to-peak, 20 mismatch seeds | at most 90 mV | 39.2 mV | tt | met |
-| VDDL peak-to-peak during wake-up | at most 150 mV | 57.3 mV | ff | met |
-| wake edge to ready, VVDD within 5% | at most 60 ns | 46.6 ns | ss | met |
+| VGND peak-to-peak during wake-up | at most 90 mV | 27.7 mV | ff | met |
+| VGND peak-to-peak, 20 mismatch seeds | at most 90 mV | 25.2 mV | tt | met |
+| VDDL peak-to-peak during wake-up | at most 150 mV | 33.7 mV | ff | met |
+| wake edge to ready, VVDD within 5% | at most 60 ns | 42.6 ns | ss | met |
 | VVDD dip during wake-up | at most 20 mV | 13.0 mV | ff | met |
 | header drop at 10 mA | at most 36 mV | 31.9 mV | ss | met |
-| sleep current from VDD | at most 3 uA | 0.31 uA | ff | met |
-| detector, reference and bias current during wake-up | at most 200 uA | 111.6 uA | tt | met |
-| MS_END above MS_START | at least 100 mV | 169.5 mV | ss | met |
-| VGND peak-to-peak, stretch | at most 50 mV | 43.2 mV | ff | met (stretch) |
+| sleep current from VDD | at most 3 uA | 0.30 uA | ff | met |
+| detector, reference and bias current during wake-up | at most 200 uA | 90.1 uA | tt | met |
+| MS_END above MS_START | at least 100 mV | 169.8 mV | ss | met |
+| VGND peak-to-peak, stretch | at most 50 mV | 27.7 mV | ff | met (stretch) |
 | sequencer testbench failures | 0 | 0 | RTL | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | RTL | met |
 | model against extracted transistors | at most 25% | | | not built |
@@ -57,15 +57,15 @@ areas and estimated wire loads, no layout extracted yet). Worst is the worst val
 
 At typical every transistor row of the specification is met, and so is every one at ss and ff. The own rows of the
 project (mode changes, and the budgets of the design review) are in signoff/artrise.toml. Of those, the M1 current
-at REF2 is missed at ss (287 uA against 50 uA), M2's settling at ss (4.4 ns against 4 ns), the current rise of M2
-(2.3 ns) and of M3 (1.4 ns) against 3 ns, and the MS_START detector's headroom at ff (-36 mV). signoff/pending
-lists each with its reason, and doc/design_review.rst explains them. The CI run took 4 min 11 s on 8 cores.
+at REF2 is missed at ss (286 uA against 50 uA), M2's settling at ss (4.1 ns against 4 ns), the current rise of M2
+at ss and ff (2.9 and 2.4 ns) and of M3 at every corner (1.4 to 1.5 ns) against 3 ns. signoff/pending lists each
+with its reason, and doc/design_review.rst explains them. The CI run took 4 min 49 s on 8 cores.
 
 ![VVDD, VGND and VDDL during a wake at typical](doc/wake_tt.png)
 
 The plot comes from `make wake` (`signoff sim signoff/artrise.toml wake --corner tt`), on the schematic. VGND and
-VDDL are shown about their means. The large spike near 23 ns is M2 turning on, and the steady ripple after the wake
-is the PRBS domain switching at 250 MHz.
+VDDL are shown about their means. The spike near 23 ns is M2 turning on, and the steady ripple after the wake is the
+PRBS domain switching at 250 MHz.
 
 ## Benches
 
@@ -79,8 +79,8 @@ is the PRBS domain switching at 250 MHz.
 
 The wake bench also runs the mode changes as own rows: wake dropped for 12 ns at 30, 52, 56 and 60 ns, rst_n asserted
 for 8 ns at the same times, and wakes that find VVDD at 0.8 V and 1.5 V. It prints which step each interruption
-hit (interrupted_step), and the four times hit PRE_BOOST, NOISE_LIMIT and POST_BOOST at every corner (NOISE_LIMIT
-lasts a single cycle at ss). The drop and sleep benches drive the sequencer's output levels from sources rather than
+hit (interrupted_step). In the run above, 30 ns hit PRE_BOOST, 52 ns NOISE_LIMIT, and 56 and 60 ns POST_BOOST at
+every corner. The drop and sleep benches drive the sequencer's output levels from sources rather than
 running the sequencer, because in those states it holds them static. The iref source sits on its own supply, so its
 10 uA is not part of the sleep current.
 
