@@ -3,7 +3,8 @@ Design review
 
 The plan was broken against the specification before any design work, and once more later from the plan alone.
 Each finding below was worked as a concrete case. The table keeps the case, its severity, what changed in the
-design and the run that now covers it. The last column says whether that run exists in the project yet.
+design and the run that now covers it, and says where that run does not exist yet. Figures quoted here come from
+the CI run named in the README, on the schematic, unless they are called scratch runs.
 
 Findings on the first plan
 --------------------------
