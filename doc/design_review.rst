@@ -31,8 +31,8 @@ Findings on the first plan
      - high
      - MS_END reaches only the sequencer. M3 turns on at post_on, after M2 has closed the gap during the
        synchroniser's delay, with a 20 ns gate ramp.
-     - locked rows vgnd_pp, vddl_pp and vvdd_dip (every corner). The own row for a wake that finds VVDD at 1.5 V
-       is not built yet (listed in signoff/pending).
+     - locked rows vgnd_pp, vddl_pp and vvdd_dip (every corner), and the own rows part_charged_vgnd and
+       part_charged_woke for wakes that find VVDD at 0.8 V and 1.5 V.
    * - R3
      - The bias restarted from off at det_en. 10 uA into 1.2 pF of mirror gates took 80 ns, so both steps timed out.
      - high
@@ -48,8 +48,8 @@ Findings on the first plan
      - A sleep in a wake step dropped det_en with arm, so a bias-driven ramp stopped and 1.5 to 2.5 mA stepped off.
      - high
      - SLEEP keeps det_en for two cycles. The turn-off ramps no longer need the bias at all (see C2).
-     - sequencer bench (every cycle of a wake interrupted by sleep). The analog mode-change rows are not built yet
-       (listed).
+     - sequencer bench (every cycle of a wake interrupted by sleep), and the own rows sleep_in_step_vgnd,
+       sleep_in_step_vddl and sleep_in_step_woke on the whole circuit at every corner.
    * - R6
      - REF1 at 0.4 V against pfet thresholds of 0.5 to 0.95 V left a trip gap of 0.07 V at ss.
      - high
@@ -74,8 +74,9 @@ Findings on the first plan
    * - R10
      - The CI estimate left out the model's own runs and the fault that moves the model.
      - low
-     - 29 wake-length runs are counted.
-     - CI time in the README (the model is not built yet).
+     - The wake runs are counted with the project's own mode-change rows: 53 wake-length runs of 20 to 40 s each
+       (3 corners, 20 mismatch seeds, 30 interrupted or part-charged wakes), which signoff runs in parallel.
+     - CI time in the README (4 min 49 s on 8 cores). The model's own runs and its fault are not built yet.
    * - R11
      - M3 at L = 0.15 um leaked 50 uA at ff, 85 C and had no drop margin at ss.
      - high
