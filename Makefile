@@ -21,7 +21,7 @@ fsm:
 # main job: one wake at typical, its figures and a plot of the rails
 wake: setup all
 	signoff sim signoff/artrise.toml wake --corner tt --samples 0 || \
-	    echo "wake: some rows are missed at tt; signoff/pending lists them"
+	    echo "wake: signoff sim reported a missed row or a failed run at tt (see above; signoff/pending lists the open rows)"
 	python3 -m measure.plot build/signoff/artrise.sim.wake/spec/wake/tt/wake.dat doc/wake_tt.png --vdd 1.8
 
 pytest:
