@@ -1,10 +1,12 @@
 IVERILOG ?= iverilog
 
 RTL := rtl/artrise_fsm.sv rtl/artrise_cosim.sv
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 
-.PHONY: all setup cosim fsm wake pytest signoff test clean
+.PHONY: all setup cosim layout fsm wake pytest signoff test clean
 
-all: cosim
+all: cosim layout
 
 cosim: build/artrise_cosim.vvp
 
@@ -14,6 +16,15 @@ setup:
 
 build/artrise_cosim.vvp: $(RTL) | build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# one Magic script a drawn block; Magic exits 0 on a failed script, so the cell file is checked
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl | build
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
 
 fsm:
 	bash tb/run_fsm.sh

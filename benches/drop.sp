@@ -1,4 +1,5 @@
 Artrise header drop, ACTIVE held for 2 us at 10 mA
+.include $ROOT/netlists/artrise_sense.spice
 .include $ROOT/netlists/artrise_core.spice
 
 .include $ROOT/benches/supply.spice

@@ -1,4 +1,5 @@
 * Artrise lane: package, neighbour, sources, sequencer and domain around the core
+.include $ROOT/netlists/artrise_sense.spice
 .include $ROOT/netlists/artrise_core.spice
 
 .param t_sleep=1 t_reset=1 vvdd_start=0

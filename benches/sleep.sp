@@ -1,4 +1,5 @@
 Artrise sleep current, VVDD held at VGND through 1 kohm
+.include $ROOT/netlists/artrise_sense.spice
 .include $ROOT/netlists/artrise_core.spice
 
 .include $ROOT/benches/supply.spice

@@ -1,5 +1,6 @@
 Artrise detector trip points, hysteresis, headroom, bias settling and delays
-.include $ROOT/netlists/artrise_core.spice
+.include $ROOT/netlists/artrise_sense.spice
+.include $ROOT/netlists/bias.spice
 
 * supplies; VDDA is fed from VDDL through an ammeter
 vdd vddl 0 {vdd}
@@ -12,15 +13,13 @@ irs rsup iref 10u
 rrs rsup iref 10meg
 crs iref 0 1p
 
-* det_en rises at 20 ns; the segment controls stay low
+* det_en rises at 20 ns; nl_on stays low
 vde des 0 pwl(0 0 20n 0 20.1n {vdd})
 rde des desr 50
 xb1 desr vgnd vgnd vddl vddl det_en sky130_fd_sc_hd__buf_1
 vlo los 0 0
 rlo los losr 50
 xb2 losr vgnd vgnd vddl vddl nl_on sky130_fd_sc_hd__buf_1
-xb3 losr vgnd vgnd vddl vddl arm sky130_fd_sc_hd__buf_1
-xb4 losr vgnd vgnd vddl vddl post_on sky130_fd_sc_hd__buf_1
 
 * VVDD: a 1 V/us triangle from 250 ns for the static trips, then a 0.1 V/ns ramp for the delays
 .param tup = {0.25u + vdd*1u}
@@ -33,23 +32,25 @@ rvv vvs vvdd 100
 xb5 ms_start vgnd vgnd vddl vddl ms_start_q sky130_fd_sc_hd__buf_1
 xb6 ms_end vgnd vgnd vddl vddl ms_end_q sky130_fd_sc_hd__buf_1
 
-xcore vddl vdda vgnd vvdd iref det_en nl_on arm post_on ms_start ms_end artrise_core
+xsense vdda vgnd vvdd iref det_en nl_on vbp_nl ms_start ms_end artrise_sense
+* M2 gate load on vbp_nl
+cvb vbp_nl vgnd 0.25p
 
 .control
 set num_threads=1
 save vddl vvdd det_en ms_start ms_end vda#branch
-save @m.xcore.xbias.xts.msky130_fd_pr__nfet_01v8[id] @m.xcore.xbias.xte.msky130_fd_pr__nfet_01v8[id]
-save @m.xcore.xbias.xr1o.msky130_fd_pr__pfet_01v8[id] @m.xcore.xbias.xr2m.msky130_fd_pr__nfet_01v8[id]
-save @m.xcore.xbias.xts.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbias.xts.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xcore.xbias.xte.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbias.xte.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xcore.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xcore.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xcore.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xcore.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xcore.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[id] @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[id]
+save @m.xsense.xbias.xr1o.msky130_fd_pr__pfet_01v8[id] @m.xsense.xbias.xr2m.msky130_fd_pr__nfet_01v8[id]
+save @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[vds] @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[vds] @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsense.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsense.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsense.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsense.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsense.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsense.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsense.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsense.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 50p 4.4u 0 200p
 
 * Every measure starts from a value it cannot return, so a failed one is caught before printing.
@@ -63,7 +64,7 @@ let t_det = -1
 meas tran t_det when v(det_en)=$&vhalf rise=1
 let settle_ok = (vsup gt 0)*(t_det gt 0)
 let t_last = t_det
-let i_b = @m.xcore.xbias.xts.msky130_fd_pr__nfet_01v8[id]
+let i_b = @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[id]
 let b_fin = 0
 meas tran b_fin find i_b at=240n
 let b_err = abs(i_b/b_fin - 1)
@@ -73,7 +74,7 @@ let settle_ok = settle_ok*(b_set gt 0)
 if b_set > t_last
   let t_last = b_set
 end
-let i_b = @m.xcore.xbias.xte.msky130_fd_pr__nfet_01v8[id]
+let i_b = @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[id]
 let b_fin = 0
 meas tran b_fin find i_b at=240n
 let b_err = abs(i_b/b_fin - 1)
@@ -83,7 +84,7 @@ let settle_ok = settle_ok*(b_set gt 0)
 if b_set > t_last
   let t_last = b_set
 end
-let i_b = @m.xcore.xbias.xr1o.msky130_fd_pr__pfet_01v8[id]
+let i_b = @m.xsense.xbias.xr1o.msky130_fd_pr__pfet_01v8[id]
 let b_fin = 0
 meas tran b_fin find i_b at=240n
 let b_err = abs(i_b/b_fin - 1)
@@ -93,7 +94,7 @@ let settle_ok = settle_ok*(b_set gt 0)
 if b_set > t_last
   let t_last = b_set
 end
-let i_b = @m.xcore.xbias.xr2m.msky130_fd_pr__nfet_01v8[id]
+let i_b = @m.xsense.xbias.xr2m.msky130_fd_pr__nfet_01v8[id]
 let b_fin = 0
 meas tran b_fin find i_b at=240n
 let b_err = abs(i_b/b_fin - 1)
@@ -132,8 +133,8 @@ let t_hr = t_trip - 10n
 let headroom_start_mv = 1e4
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xcore.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
+meas tran vs find @m.xsense.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
 let start_ok = start_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_start_mv
@@ -141,8 +142,8 @@ if h < headroom_start_mv
 end
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xcore.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
+meas tran vs find @m.xsense.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
 let start_ok = start_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_start_mv
@@ -150,8 +151,8 @@ if h < headroom_start_mv
 end
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xcore.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
+meas tran vs find @m.xsense.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
 let start_ok = start_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_start_mv
@@ -159,8 +160,8 @@ if h < headroom_start_mv
 end
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xcore.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
+meas tran vs find @m.xsense.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
 let start_ok = start_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_start_mv
@@ -168,8 +169,8 @@ if h < headroom_start_mv
 end
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xbias.xts.msky130_fd_pr__nfet_01v8[vds] at=$&t_hr
-meas tran vs find @m.xcore.xbias.xts.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[vds] at=$&t_hr
+meas tran vs find @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_hr
 let start_ok = start_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_start_mv
@@ -198,8 +199,8 @@ let t_hr = t_trip - 10n
 let headroom_end_mv = 1e4
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xcore.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
+meas tran vs find @m.xsense.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
 let end_ok = end_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_end_mv
@@ -207,8 +208,8 @@ if h < headroom_end_mv
 end
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xcore.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
+meas tran vs find @m.xsense.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
 let end_ok = end_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_end_mv
@@ -216,8 +217,8 @@ if h < headroom_end_mv
 end
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xcore.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
+meas tran vs find @m.xsense.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
 let end_ok = end_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_end_mv
@@ -225,8 +226,8 @@ if h < headroom_end_mv
 end
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xcore.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
+meas tran vs find @m.xsense.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
 let end_ok = end_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_end_mv
@@ -234,8 +235,8 @@ if h < headroom_end_mv
 end
 let vd = 1e3
 let vs = 1e3
-meas tran vd find @m.xcore.xbias.xte.msky130_fd_pr__nfet_01v8[vds] at=$&t_hr
-meas tran vs find @m.xcore.xbias.xte.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_hr
+meas tran vd find @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[vds] at=$&t_hr
+meas tran vs find @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_hr
 let end_ok = end_ok*(vd lt 100)*(vs lt 100)
 let h = (abs(vd) - abs(vs))*1000
 if h < headroom_end_mv
