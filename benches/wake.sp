@@ -1,22 +1,35 @@
 Artrise wake from sleep, sequencer in d_cosim
 .include $ROOT/benches/lane.spice
+.include $ROOT/benches/header_replica.spice
+
+* segment currents
+* The replica reads each segment's channel current from the header's own terminal voltages,
+* because the extracted header has no device names to probe.
+erl rep_vddl 0 xcore.vddl_hdr 0 1
+erv rep_vvdd 0 xcore.vvdd_hdr 0 1
+er1 rep_g1 0 xcore.g1 0 1
+er2 rep_g2 0 xcore.vbp_nl 0 1
+er3 rep_g3 0 xcore.g3 0 1
+xrep rep_vddl rep_vvdd rep_g1 rep_g2 rep_g3 header_replica
 
 .control
 set num_threads=1
-save wake clk ready det_en nl_on arm post_on ms_start ms_end xcore.ref2 vvdd vgnd vddl prbs timeout t_interrupt vda#branch
-save @m.xcore.xhdr.xm1.msky130_fd_pr__pfet_01v8[id] @m.xcore.xhdr.xm2.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xhdr.xm3a.msky130_fd_pr__pfet_01v8[id] @m.xcore.xhdr.xm3b.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xhdr.xm3c.msky130_fd_pr__pfet_01v8[id] @m.xcore.xhdr.xm3d.msky130_fd_pr__pfet_01v8[id]
+save wake clk ready det_en nl_on arm post_on ms_start ms_end xcore.xsense.ref2 vvdd vgnd vddl prbs timeout t_interrupt vda#branch
+save @m.xrep.xm1.msky130_fd_pr__pfet_01v8[id] @m.xrep.xm2.msky130_fd_pr__pfet_01v8[id]
+save @m.xrep.xm3a.msky130_fd_pr__pfet_01v8[id] @m.xrep.xm3b.msky130_fd_pr__pfet_01v8[id]
+save @m.xrep.xm3c.msky130_fd_pr__pfet_01v8[id] @m.xrep.xm3d.msky130_fd_pr__pfet_01v8[id]
+save @r.xcore.rbd[i]
 tran 20p 280n 0 50p
 
-let ref2 = v(xcore.ref2)
+let ref2 = v(xcore.xsense.ref2)
 let i_vdda = vda#branch
-let i_m1 = @m.xcore.xhdr.xm1.msky130_fd_pr__pfet_01v8[id]
-let i_m2 = @m.xcore.xhdr.xm2.msky130_fd_pr__pfet_01v8[id]
-let i_m3 = @m.xcore.xhdr.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xhdr.xm3b.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xhdr.xm3c.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xhdr.xm3d.msky130_fd_pr__pfet_01v8[id]
+let i_m1 = @m.xrep.xm1.msky130_fd_pr__pfet_01v8[id]
+let i_m2 = @m.xrep.xm2.msky130_fd_pr__pfet_01v8[id]
+let i_m3 = @m.xrep.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3b.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3c.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3d.msky130_fd_pr__pfet_01v8[id]
+let i_hdr = @r.xcore.rbd[i]
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat wake clk ready det_en ms_start ms_end ref2 vvdd vgnd vddl prbs i_vdda i_m1 i_m2 i_m3
+wrdata wake.dat wake clk ready det_en ms_start ms_end ref2 vvdd vgnd vddl prbs i_vdda i_m1 i_m2 i_m3 i_hdr
 
 * the timeout flag at the end of the run
 meas tran timeout_v find timeout at=279n

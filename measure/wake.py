@@ -17,6 +17,8 @@ from measure.waveform import (
     fall_time,
     first_crossing,
     mean,
+    peak_mean,
+    peak_slope,
     peak_to_peak,
     read_table,
     rise_time,
@@ -26,11 +28,13 @@ from measure.waveform import (
 
 COLUMNS = (
     "time", "wake", "clk", "ready", "det_en", "ms_start", "ms_end", "ref2",
-    "vvdd", "vgnd", "vddl", "prbs", "i_vdda", "i_m1", "i_m2", "i_m3",
+    "vvdd", "vgnd", "vddl", "prbs", "i_vdda", "i_m1", "i_m2", "i_m3", "i_hdr",
 )
 AFTER_READY = 20e-9
 RAIL_TOLERANCE = 0.05
 SEGMENT_FLOOR = 10e-6
+SLOPE_WINDOW = 0.5e-9
+BIAS_WINDOW = 5e-9
 
 
 def wake_time(t, wake, ready, rail, vdd):
@@ -103,6 +107,16 @@ def measure(table, vdd):
         bias_stop = float(t[-1]) if ready_time is None else ready_time
         if bias_stop > start:
             figures["bias_ua"] = 1e6 * mean(t, table["i_vdda"], start, bias_stop)
+        if bias_stop - start >= BIAS_WINDOW:
+            figures["bias_peak_ua"] = 1e6 * peak_mean(
+                t, table["i_vdda"], BIAS_WINDOW, start, bias_stop)
+
+    # header current slope
+    if stop - start >= 2 * SLOPE_WINDOW:
+        figures["hdr_didt_ma_ns"] = 1e-6 * peak_slope(
+            t, table["i_hdr"], SLOPE_WINDOW, start, stop)
+    else:
+        notes.append("window too short for the header current slope")
 
     # noise-limit segment settling
     _, m2_window = clip(t, table["i_m2"], start, stop)

@@ -226,3 +226,38 @@ def clock_period(t, clk, threshold):
     if edges.size < 2:
         return None
     return float(np.median(np.diff(edges)))
+
+
+def resample(t, y, start, stop, step):
+    """y on a uniform grid from start to stop, linearly interpolated."""
+    if step <= 0:
+        raise WaveformError("resampling step must be positive")
+    times, values = clip(t, y, start, stop)
+    grid = np.arange(times[0], times[-1] + 0.5 * step, step)
+    return grid, np.interp(grid, times, values)
+
+
+def running_mean(t, y, width, start=None, stop=None, step=None):
+    """Mean of y over a sliding window of the given width, on a uniform grid."""
+    step = width / 200 if step is None else step
+    grid, values = resample(t, y, start, stop, step)
+    taps = max(int(round(width / step)), 1)
+    if taps > values.size:
+        raise WaveformError(f"window of {width:.4g} s is longer than the record")
+    kernel = np.full(taps, 1.0 / taps)
+    smooth = np.convolve(values, kernel, mode="valid")
+    return grid[taps - 1:] - 0.5 * (taps - 1) * step, smooth
+
+
+def peak_mean(t, y, width, start=None, stop=None):
+    """Largest mean of y over any window of the given width."""
+    _, smooth = running_mean(t, y, width, start, stop)
+    return float(smooth.max())
+
+
+def peak_slope(t, y, width, start=None, stop=None):
+    """Largest rate of change of y, either sign, after smoothing over width."""
+    grid, smooth = running_mean(t, y, width, start, stop)
+    if smooth.size < 2:
+        raise WaveformError("too few points for a slope")
+    return float(np.max(np.abs(np.gradient(smooth, grid))))

@@ -69,6 +69,7 @@ def synthetic_wake(ready_at=58.0, rail_full_at=50.0, end=200.0, m1_height=1e-3,
         t, [0, 24, 28, m1_off_at, m1_off_at + 5, end], [0, 0, 1, 1, 0, 0])
     columns["i_m2"] = 1.5e-3 * ramp(t, [0, 22, 26, 60, 60.5, end], [0, 0, 1, 1, 0, 0])
     columns["i_m3"] = 5e-3 * ramp(t, [0, 50, 53, 54, 60, end], [0, 0, 1, 1, 0.02, 0.02])
+    columns["i_hdr"] = columns["i_m1"] + columns["i_m2"] + columns["i_m3"]
     stop_bias = ready_at if ready_at is not None else end
     columns["i_vdda"] = np.where(t < 20 * NS, 0.0, np.where(t < 40 * NS, 100e-6, 160e-6))
     columns["i_vdda"] = np.where(t > stop_bias * NS, 0.0, columns["i_vdda"])
@@ -147,6 +148,42 @@ def test_figures_of_a_good_wake():
     assert figures["vvdd_at_m1_off_mv"] == pytest.approx(1e3 * VDD * 12.5 / 28, abs=0.5)
     assert figures["i1_at_ms_end_ua"] == pytest.approx(400.0, abs=0.5)
     assert figures["i1_at_ref2_ua"] == pytest.approx(0.0, abs=0.5)
+
+
+def header_edges(up_ns, down_ns, height=2e-3):
+    """Synthetic wake whose header current rises over up_ns at 30 ns and falls over down_ns at 45 ns."""
+    columns = synthetic_wake()
+    columns["i_hdr"] = height * ramp(
+        columns["time"], [0, 30, 30 + up_ns, 45, 45 + down_ns, 200], [0, 0, 1, 1, 0, 0])
+    return columns
+
+
+@pytest.mark.parametrize("up_ns, down_ns", [(4.0, 2.0), (2.0, 4.0)])
+def test_header_slope_is_the_steeper_edge_of_either_sign(up_ns, down_ns):
+    assert figures_of(header_edges(up_ns, down_ns))["hdr_didt_ma_ns"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_header_slope_scales_with_the_current():
+    assert figures_of(header_edges(4.0, 2.0, 4e-3))["hdr_didt_ma_ns"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_header_slope_is_smoothed_over_half_a_nanosecond():
+    # a 0.1 ns step of 1 mA reads as 1 mA over the 0.5 ns window, not 10 mA/ns
+    columns = header_edges(0.1, 10.0, 1e-3)
+    assert figures_of(columns)["hdr_didt_ma_ns"] == pytest.approx(2.0, rel=0.03)
+
+
+@pytest.mark.parametrize("first, second", [(500e-6, 300e-6), (300e-6, 500e-6)])
+def test_bias_peak_takes_the_larger_burst(first, second):
+    # 1 ns bursts on 100 uA, 10 ns apart: the larger adds a fifth of its height to the 5 ns mean
+    columns = synthetic_wake()
+    t = columns["time"]
+    base = np.where((t >= 20 * NS) & (t <= 58 * NS), 100e-6, 0.0)
+    burst = first * ((t > 25 * NS) & (t < 26 * NS)) + second * ((t > 40 * NS) & (t < 41 * NS))
+    columns["i_vdda"] = base + burst
+    figures = figures_of(columns)
+    assert figures["bias_peak_ua"] == pytest.approx(100 + 500 / 5, rel=0.03)
+    assert figures["bias_ua"] == pytest.approx(100 + 800 / 38, rel=0.01)
 
 
 def test_m1_current_when_the_rail_passes_ref2():
