@@ -15,4 +15,6 @@ xm3c VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
 + ad=75.4 as=75.4 pd=527.54 ps=527.54
 xm3d VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
 + ad=75.4 as=75.4 pd=527.54 ps=527.54
+xm3e VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
++ ad=75.4 as=75.4 pd=527.54 ps=527.54
 .ends

@@ -18,6 +18,7 @@ save wake clk ready det_en nl_on arm post_on ms_start ms_end xcore.xsense.ref2 v
 save @m.xrep.xm1.msky130_fd_pr__pfet_01v8[id] @m.xrep.xm2.msky130_fd_pr__pfet_01v8[id]
 save @m.xrep.xm3a.msky130_fd_pr__pfet_01v8[id] @m.xrep.xm3b.msky130_fd_pr__pfet_01v8[id]
 save @m.xrep.xm3c.msky130_fd_pr__pfet_01v8[id] @m.xrep.xm3d.msky130_fd_pr__pfet_01v8[id]
+save @m.xrep.xm3e.msky130_fd_pr__pfet_01v8[id]
 save @r.xcore.rbd[i]
 tran 20p 280n 0 50p
 
@@ -25,7 +26,7 @@ let ref2 = v(xcore.xsense.ref2)
 let i_vdda = vda#branch
 let i_m1 = @m.xrep.xm1.msky130_fd_pr__pfet_01v8[id]
 let i_m2 = @m.xrep.xm2.msky130_fd_pr__pfet_01v8[id]
-let i_m3 = @m.xrep.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3b.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3c.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3d.msky130_fd_pr__pfet_01v8[id]
+let i_m3 = @m.xrep.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3b.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3c.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3d.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3e.msky130_fd_pr__pfet_01v8[id]
 let i_hdr = @r.xcore.rbd[i]
 set wr_singlescale
 set wr_vecnames

@@ -13,9 +13,10 @@ xm1 VVDD g1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=2
 xm2 VVDD g2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=60
 + ad=17.4 as=17.98 pd=137.4 ps=141.98
 
-* post-boost M3: 2000 um for 2.5 ohm at ss, -40 C (25 mV of the 36 mV drop at 10 mA);
+* post-boost M3: 2500 um for about 2 ohm at ss, -40 C, so the drop with the drawn buses keeps
+* 15% margin at 10 mA;
 * L = 0.18 for 0.3 uA of leakage at ff, 85 C
-* the kit's models stop at 1 mm of width, so M3 is four 500 um devices
+* the kit's models stop at 1 mm of width, so M3 is five 500 um devices
 xm3a VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
 + ad=75.4 as=75.4 pd=527.54 ps=527.54
 xm3b VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
@@ -23,5 +24,7 @@ xm3b VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
 xm3c VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
 + ad=75.4 as=75.4 pd=527.54 ps=527.54
 xm3d VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
++ ad=75.4 as=75.4 pd=527.54 ps=527.54
+xm3e VVDD g3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=25
 + ad=75.4 as=75.4 pd=527.54 ps=527.54
 .ends
