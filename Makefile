@@ -4,7 +4,7 @@ RTL := rtl/artrise_fsm.sv rtl/artrise_cosim.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 
-.PHONY: all setup cosim layout fsm wake pytest signoff test clean
+.PHONY: all setup cosim layout fsm wake crossings pytest signoff test clean
 
 all: cosim layout
 
@@ -34,6 +34,10 @@ wake: setup all
 	signoff sim signoff/artrise.toml wake --corner tt --samples 0 || \
 	    echo "wake: signoff sim reported a missed row or a failed run at tt (see above; signoff/pending lists the open rows)"
 	python3 -m measure.plot build/signoff/artrise.sim.wake/spec/wake/tt/wake.dat doc/wake_tt.png --vdd 1.8
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: all
+	python3 scripts/crossings.py -j $(or $(JOBS),2)
 
 pytest:
 	python3 -m pytest -q tests
