@@ -3,8 +3,9 @@ IVERILOG ?= iverilog
 RTL := rtl/artrise_fsm.sv rtl/artrise_cosim.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+PYTHON_EXE ?= python3
 
-.PHONY: all setup cosim layout fsm wake pytest signoff test clean
+.PHONY: all setup cosim layout png fsm wake pytest signoff test clean
 
 all: cosim layout
 
@@ -25,6 +26,12 @@ build/layout/%.mag: layout/%.tcl | build
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
+
+# pictures of the drawn blocks for doc/, through KLayout's Python module
+png: $(patsubst layout/%.tcl,doc/%.png,$(wildcard layout/*.tcl))
+
+doc/%.png: build/layout/%.mag scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 fsm:
 	bash tb/run_fsm.sh
