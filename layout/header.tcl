@@ -54,8 +54,10 @@ proc gate_bus {xleft xright x0 x1 y w} {
     rect metal1 $xleft [expr {$y - $hw - 0.435}] $xright [expr {$y + $hw + 0.435}]
 }
 
-# Column-to-stripe via1, and the guard ring's li tied up to a VDDL stripe
+# Column-to-stripe via1, and the guard ring's li tied up to a VDDL stripe. Magic reads a via back
+# from its cuts, so metal1 runs 0.05 um past the drawn via to keep via.5a wherever the cuts land.
 proc column_via {x y0 y1} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
     rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
 }
 
@@ -153,8 +155,8 @@ gate_bus [expr {$strap_x - 0.4}] $strap_x [expr {$strap_x - 0.4}] \
     [expr {$m3_last - $pitch(0.18) / 2 + $pad_half}] 0 $m3_w
 
 # M2 and M1 stripes: VDDL above the row's centre, VVDD below
-set b_vddl [list [expr {$row_b + 0.25}] [expr {$row_b + 0.95}]]
-set b_vvdd [list [expr {$row_b - 0.95}] [expr {$row_b - 0.25}]]
+set b_vddl [list [expr {$row_b + 0.15}] [expr {$row_b + 0.95}]]
+set b_vvdd [list [expr {$row_b - 0.95}] [expr {$row_b - 0.15}]]
 set m1_ring_right [expr {[lindex $m1_cols end] + $ring_offset}]
 stripe $spine_l0 [lindex $b_vddl 0] [expr {$m1_ring_right + 0.3}] [lindex $b_vddl 1]
 stripe $vvdd_start [lindex $b_vvdd 0] $spine_r1 [lindex $b_vvdd 1]
@@ -280,6 +282,8 @@ lappend report [format "M3 array %.2f x %.2f um, %.0f um2 to the outer edge of i
     $m3_width $m3_height [expr {$m3_width * $m3_height}]]
 lappend report [format "M3 columns %d (%d a net), via1 %d a column (%d crossings of %d cuts)" \
     $m3_columns $columns_per_net [expr {$via1_per_crossing * 4}] 4 $via1_per_crossing]
+lappend report [format "M2 and M1 columns %d, via1 %d a column" [expr {[llength $m2_cols] + [llength $m1_cols]}] \
+    [expr {[cuts 0.26 0.055 0.15 0.17] * [cuts [expr {[lindex $b_vddl 1] - [lindex $b_vddl 0] - 0.2}] 0.055 0.15 0.17]}]]
 foreach net {VDDL VVDD} {
     lappend report [format "%s via1 %d, via2 %d, via3 %d; at 10 mA %.1f, %.1f and %.1f uA a cut" $net \
         [expr {$via1_per_crossing * 4 * $columns_per_net}] [expr {$via2_stripe($net) * 4}] $via3_per_spine \
