@@ -209,8 +209,8 @@ pin g3 metal1 [expr {$strap_x - 0.2}] 0 5
 # and the hrhc variant of the high-resistance corner.
 set sheet(typical) {m1 0.125 m2 0.125 m3 0.047 m4 0.047}
 set sheet(high) {m1 0.145 m2 0.145 m3 0.056 m4 0.056}
-set via(typical) {mcon 9.3 via1 4.5 via2 3.41 via3 3.41}
-set via(high) {mcon 23.0 via1 15.0 via2 8.0 via3 8.0}
+set via(typical) {mcon 9.3 via1 4.5 via2 3.41 via3 3.41 pdc 585}
+set via(high) {mcon 23.0 via1 15.0 via2 8.0 via3 8.0 pdc 840}
 
 proc parallel {a b} {return [expr {$a * $b / ($a + $b)}]}
 
@@ -231,7 +231,9 @@ proc column_sections {half_width boxes} {
 # Every tap in an array draws the same current, and the devices' resistance is far above the
 # bus's, so a bus fed at one end and tapped along a length with resistance R adds R/3 to the
 # array's resistance (R/12 fed at its middle or drained at both ends).
-# Through-going parts carry the whole current and count in full.
+# Through-going parts carry the whole current and count in full. The path starts at the columns'
+# metal1. The pfet model has its own source and drain resistance (rdsw), so the diffusion contacts
+# are printed apart and left out of the total.
 set m3_stripe_span [expr {$m3_last - $m3_first}]
 set spine_span [expr {[lindex [lindex $m3_stripes end] 1] - [lindex [lindex $m3_stripes 0] 0]}]
 set via1_per_crossing [expr {[cuts 0.26 0.055 0.15 0.17] * [cuts [expr {$stripe_width - 0.2}] 0.055 0.15 0.17]}]
@@ -241,6 +243,7 @@ set via2_stripe(VVDD) [expr {$via2_rows * [cuts [expr {$spine_r1 - $vvdd_start -
 set via3_per_spine [expr {[cuts [expr {$spine_width - 0.4}] 0.06 0.2 0.2] * \
     [cuts [expr {$spine_y1 - $spine_y0 - 0.4}] 0.06 0.2 0.2]}]
 set mcon_per_column [cuts [expr {$m3_w - 0.12}] 0 0.17 0.19]
+set licon_per_column [cuts [expr {$m3_w - 0.12}] 0 0.17 0.17]
 set columns_per_net [expr {$m3_columns / 2}]
 
 set report {}
@@ -270,8 +273,9 @@ foreach net {VDDL VVDD} first {0 1} {
         }
         set column [expr {($column + $rv(mcon) / $mcon_per_column) / $columns_per_net}]
         set total [expr {$spine + $stripe + $vias1 + $column}]
-        lappend report [format "bus %s %-7s spine %.4f stripes %.4f via1 %.4f columns %.4f total %.3f ohm" \
-            $net $corner $spine $stripe $vias1 $column $total]
+        set contacts [expr {double($rv(pdc)) / ($licon_per_column * $columns_per_net)}]
+        lappend report [format "bus %s %-7s spine %.4f stripes %.4f via1 %.4f columns %.4f total %.3f ohm (diffusion contacts %.3f)" \
+            $net $corner $spine $stripe $vias1 $column $total $contacts]
     }
 }
 
