@@ -205,8 +205,8 @@ pin g2 metal1 [expr {$strap_x - 0.2}] $row_b 4
 pin g3 metal1 [expr {$strap_x - 0.2}] 0 5
 
 # Bus resistance of M3's VDDL and VVDD paths, from the geometry above
-# Sheet (ohm/sq) and per-cut (ohm) values of sky130A.tech, extract style ngspice: typical variant
-# and the hrhc variant of the high-resistance corner.
+# Sheet (ohm/sq) and per-cut (ohm) values of the kit's Magic tech file (libs.tech/magic/sky130A.tech,
+# extract style ngspice), its typical variant and the hrhc variant of the high-resistance corner.
 set sheet(typical) {m1 0.125 m2 0.125 m3 0.047 m4 0.047}
 set sheet(high) {m1 0.145 m2 0.145 m3 0.056 m4 0.056}
 set via(typical) {mcon 9.3 via1 4.5 via2 3.41 via3 3.41 pdc 585}
