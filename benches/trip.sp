@@ -36,21 +36,41 @@ xsense vdda vgnd vvdd iref det_en nl_on vbp_nl ms_start ms_end artrise_sense
 * M2 gate load on vbp_nl
 cvb vbp_nl vgnd 0.25p
 
+* headroom replicas
+* Extraction renames the detectors' devices, so copies of the pair and loads sit on the
+* labelled node voltages and give vds and vdsat instead. They load nothing in the circuit.
+.subckt headroom_copy vdda vgnd inp inn tail mir oa
+xpn mir inn tail vgnd sky130_fd_pr__nfet_01v8_lvt w=14 l=0.38 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xpp oa inp tail vgnd sky130_fd_pr__nfet_01v8_lvt w=14 l=0.38 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xld mir mir vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlo oa mir vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+ehva hva vgnd vdda vgnd 1
+ehsp hsp vgnd xsense.vvdd_start vgnd 1
+ehsn hsn vgnd xsense.ref1 vgnd 1
+ehst hst vgnd xsense.tail_start vgnd 1
+ehsm hsm vgnd xsense.xcmps.mir vgnd 1
+ehso hso vgnd xsense.xcmps.oa vgnd 1
+xhs hva vgnd hsp hsn hst hsm hso headroom_copy
+ehep hep vgnd xsense.vvdd_end vgnd 1
+ehen hen vgnd xsense.ref2 vgnd 1
+ehet het vgnd xsense.tail_end vgnd 1
+ehem hem vgnd xsense.xcmpe.mir vgnd 1
+eheo heo vgnd xsense.xcmpe.oa vgnd 1
+xhe hva vgnd hep hen het hem heo headroom_copy
+
 .control
 set num_threads=1
+set bias_branches = ( xts.msky130_fd_pr__nfet_01v8 xte.msky130_fd_pr__nfet_01v8 xr1o.msky130_fd_pr__pfet_01v8 xr2m.msky130_fd_pr__nfet_01v8 )
+set start_devices = ( xhs.xpn.msky130_fd_pr__nfet_01v8_lvt xhs.xpp.msky130_fd_pr__nfet_01v8_lvt xhs.xld.msky130_fd_pr__pfet_01v8_lvt xhs.xlo.msky130_fd_pr__pfet_01v8_lvt xsense.xbias.xts.msky130_fd_pr__nfet_01v8 )
+set end_devices = ( xhe.xpn.msky130_fd_pr__nfet_01v8_lvt xhe.xpp.msky130_fd_pr__nfet_01v8_lvt xhe.xld.msky130_fd_pr__pfet_01v8_lvt xhe.xlo.msky130_fd_pr__pfet_01v8_lvt xsense.xbias.xte.msky130_fd_pr__nfet_01v8 )
 save vddl vvdd det_en ms_start ms_end vda#branch
-save @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[id] @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[id]
-save @m.xsense.xbias.xr1o.msky130_fd_pr__pfet_01v8[id] @m.xsense.xbias.xr2m.msky130_fd_pr__nfet_01v8[id]
-save @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[vds] @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[vds] @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xsense.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xsense.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xsense.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xsense.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xsense.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xsense.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsense.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xsense.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xsense.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+foreach branch $bias_branches
+  save @m.xsense.xbias.{$branch}[id]
+end
+foreach dev $start_devices $end_devices
+  save @m.{$dev}[vds] @m.{$dev}[vdsat]
+end
 tran 50p 4.4u 0 200p
 
 * Every measure starts from a value it cannot return, so a failed one is caught before printing.
@@ -64,45 +84,17 @@ let t_det = -1
 meas tran t_det when v(det_en)=$&vhalf rise=1
 let settle_ok = (vsup gt 0)*(t_det gt 0)
 let t_last = t_det
-let i_b = @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[id]
-let b_fin = 0
-meas tran b_fin find i_b at=240n
-let b_err = abs(i_b/b_fin - 1)
-let b_set = -1
-meas tran b_set when b_err=0.05 cross=last from=20n to=240n
-let settle_ok = settle_ok*(b_set gt 0)
-if b_set > t_last
-  let t_last = b_set
-end
-let i_b = @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[id]
-let b_fin = 0
-meas tran b_fin find i_b at=240n
-let b_err = abs(i_b/b_fin - 1)
-let b_set = -1
-meas tran b_set when b_err=0.05 cross=last from=20n to=240n
-let settle_ok = settle_ok*(b_set gt 0)
-if b_set > t_last
-  let t_last = b_set
-end
-let i_b = @m.xsense.xbias.xr1o.msky130_fd_pr__pfet_01v8[id]
-let b_fin = 0
-meas tran b_fin find i_b at=240n
-let b_err = abs(i_b/b_fin - 1)
-let b_set = -1
-meas tran b_set when b_err=0.05 cross=last from=20n to=240n
-let settle_ok = settle_ok*(b_set gt 0)
-if b_set > t_last
-  let t_last = b_set
-end
-let i_b = @m.xsense.xbias.xr2m.msky130_fd_pr__nfet_01v8[id]
-let b_fin = 0
-meas tran b_fin find i_b at=240n
-let b_err = abs(i_b/b_fin - 1)
-let b_set = -1
-meas tran b_set when b_err=0.05 cross=last from=20n to=240n
-let settle_ok = settle_ok*(b_set gt 0)
-if b_set > t_last
-  let t_last = b_set
+foreach branch $bias_branches
+  let i_b = @m.xsense.xbias.{$branch}[id]
+  let b_fin = 0
+  meas tran b_fin find i_b at=240n
+  let b_err = abs(i_b/b_fin - 1)
+  let b_set = -1
+  meas tran b_set when b_err=0.05 cross=last from=20n to=240n
+  let settle_ok = settle_ok*(b_set gt 0)
+  if b_set > t_last
+    let t_last = b_set
+  end
 end
 let bias_settle_ns = (t_last - t_det)*1e9
 
@@ -131,50 +123,16 @@ let delay_start_ns = (t_out - t_in)*1e9
 * MS_START headroom, 10 ns (10 mV of ramp) before the trip, while the pair still amplifies
 let t_hr = t_trip - 10n
 let headroom_start_mv = 1e4
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xsense.xcmps.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
-let start_ok = start_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_start_mv
-  let headroom_start_mv = h
-end
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xsense.xcmps.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
-let start_ok = start_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_start_mv
-  let headroom_start_mv = h
-end
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xsense.xcmps.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
-let start_ok = start_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_start_mv
-  let headroom_start_mv = h
-end
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xsense.xcmps.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
-let start_ok = start_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_start_mv
-  let headroom_start_mv = h
-end
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[vds] at=$&t_hr
-meas tran vs find @m.xsense.xbias.xts.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_hr
-let start_ok = start_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_start_mv
-  let headroom_start_mv = h
+foreach dev $start_devices
+  let vd = 1e3
+  let vs = 1e3
+  meas tran vd find @m.{$dev}[vds] at=$&t_hr
+  meas tran vs find @m.{$dev}[vdsat] at=$&t_hr
+  let start_ok = start_ok*(vd lt 100)*(vs lt 100)
+  let h = (abs(vd) - abs(vs))*1000
+  if h < headroom_start_mv
+    let headroom_start_mv = h
+  end
 end
 
 * MS_END trips on the triangle and delay on the fast ramp
@@ -197,50 +155,16 @@ let delay_end_ns = (t_out - t_in)*1e9
 * MS_END headroom
 let t_hr = t_trip - 10n
 let headroom_end_mv = 1e4
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xsense.xcmpe.xpn.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
-let end_ok = end_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_end_mv
-  let headroom_end_mv = h
-end
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xsense.xcmpe.xpp.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t_hr
-let end_ok = end_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_end_mv
-  let headroom_end_mv = h
-end
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xsense.xcmpe.xld.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
-let end_ok = end_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_end_mv
-  let headroom_end_mv = h
-end
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_hr
-meas tran vs find @m.xsense.xcmpe.xlo.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_hr
-let end_ok = end_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_end_mv
-  let headroom_end_mv = h
-end
-let vd = 1e3
-let vs = 1e3
-meas tran vd find @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[vds] at=$&t_hr
-meas tran vs find @m.xsense.xbias.xte.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_hr
-let end_ok = end_ok*(vd lt 100)*(vs lt 100)
-let h = (abs(vd) - abs(vs))*1000
-if h < headroom_end_mv
-  let headroom_end_mv = h
+foreach dev $end_devices
+  let vd = 1e3
+  let vs = 1e3
+  meas tran vd find @m.{$dev}[vds] at=$&t_hr
+  meas tran vs find @m.{$dev}[vdsat] at=$&t_hr
+  let end_ok = end_ok*(vd lt 100)*(vs lt 100)
+  let h = (abs(vd) - abs(vs))*1000
+  if h < headroom_end_mv
+    let headroom_end_mv = h
+  end
 end
 
 * figures

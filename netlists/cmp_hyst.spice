@@ -2,11 +2,12 @@
 .subckt cmp_hyst VDDA VGND inp inn tail en out
 
 * input pair
-* 14/0.375 in two fingers: 5.25 um2 each for about 3.3 mV of the 5 mV offset sigma, W/L = 37
+* 14/0.38 in two fingers: 5.3 um2 each for about 3.3 mV of the 5 mV offset sigma, W/L = 37
 * for a low Vgs at the 0.55 V input common mode of MS_START; W is held down because the
-* fringe capacitance of the inp drain dominates the output node and so the delay
-xpn mir inn tail VGND sky130_fd_pr__nfet_01v8_lvt w=14 l=0.375 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xpp oa inp tail VGND sky130_fd_pr__nfet_01v8_lvt w=14 l=0.375 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* fringe capacitance of the inp drain dominates the output node and so the delay.
+* L is 0.38 rather than 0.375 because the kit's generator centres the gate on the 5 nm grid.
+xpn mir inn tail VGND sky130_fd_pr__nfet_01v8_lvt w=14 l=0.38 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xpp oa inp tail VGND sky130_fd_pr__nfet_01v8_lvt w=14 l=0.38 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * mirror load
 * lvt 2/0.5: Vsg stays near 0.9 V at ss and sf, so the pair keeps its drain headroom with

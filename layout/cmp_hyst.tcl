@@ -1,0 +1,205 @@
+# Detector OTA with hysteresis and output inverter, drawn from the kit's generators
+load cmp_hyst
+
+proc rect {layer x1 y1 x2 y2} {
+  box ${x1}um ${y1}um ${x2}um ${y2}um
+  paint $layer
+}
+
+# The generator places by the lower-left corner of its bounding box, so the device is
+# placed once, then put back with its own origin (the gate centre) on the given point.
+proc device {name model x y params} {
+  box 0 0 0 0
+  set p [sky130::${model}_defaults]
+  foreach {key value} $params { dict set p $key $value }
+  magic::gencell sky130::$model $name {*}$p
+  set cell [instance list celldef $name]
+  select cell $name
+  delete
+  box ${x}um ${y}um ${x}um ${y}um
+  getcell $cell child 0 0
+  identify $name
+  select clear
+}
+
+proc tap {diff contact x1 y1 x2 y2} {
+  set yc [expr {($y1 + $y2) / 2.0}]
+  rect $diff $x1 $y1 $x2 $y2
+  rect li $x1 $y1 $x2 $y2
+  rect m1 $x1 $y1 $x2 $y2
+  rect $contact [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+  rect mcon [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+}
+
+proc via1 {x y} {
+  rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+  rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+  rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+  rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+  rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# horizontal metal2 track and vertical metal3 riser, 0.4 um wide
+proc track {x1 x2 y} {
+  rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+proc riser {x y1 y2} {
+  rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+  via2 $x $y1
+  via2 $x $y2
+}
+
+proc strip {x y1 y2} {
+  rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+proc label_on {name layer x1 y1 x2 y2 {port 0}} {
+  box ${x1}um ${y1}um ${x2}um ${y2}um
+  label $name c $layer
+  if {$port > 0} { port make $port }
+}
+
+# Rows and tracks, in um. Each device has its source on the left and its drain on the right.
+# The pair's gate contacts sit above it, every pfet's below it.
+set rail_vgnd 0.25
+set rail_vdda 17.05
+set y_tail 2.5
+set y_mir 4.8
+set y_oa 7.0
+set y_inn 9.3
+set y_inp 10.1
+set y_out_gate 11.6
+set y_en 12.25
+set y_pmir 13.45
+set y_poa 14.1
+set y_phx 14.75
+set y_pout 15.4
+
+# input pair, common centroid (dummy, inn, inp, inp, inn, dummy)
+# lvt 7/0.38 a finger: the generator centres its gate on the 5 nm grid, so 0.375 cannot be drawn.
+set nmos_x {1.0 2.5 4.0 5.5 7.0 8.5}
+set nmos_names {xdn1 xpn1 xpp1 xpp2 xpn2 xdn2}
+foreach x $nmos_x name $nmos_names {
+  device $name sky130_fd_pr__nfet_01v8_lvt $x 5.0 {w 7 l 0.38 nf 1 guard 0 topc 1 botc 0}
+}
+# diffusion 1.345 to 8.345, gate contact centred at 8.62
+foreach i {0 5} {
+  set x [lindex $nmos_x $i]
+  rect m1 [expr {$x - 0.45}] 8.345 [expr {$x + 0.45}] 8.735
+  strip [expr {$x - 0.335}] $rail_vgnd 1.345
+  strip [expr {$x + 0.335}] $rail_vgnd 1.345
+}
+foreach i {1 2 3 4} {
+  set x [lindex $nmos_x $i]
+  via1 [expr {$x - 0.335}] $y_tail
+  if {$i == 1 || $i == 4} {
+    via1 [expr {$x + 0.335}] $y_mir
+    set y_gate $y_inn
+  } else {
+    via1 [expr {$x + 0.335}] $y_oa
+    set y_gate $y_inp
+  }
+  rect m1 [expr {$x - 0.17}] 8.505 [expr {$x + 0.17}] [expr {$y_gate + 0.16}]
+  via1 $x $y_gate
+}
+track 1.965 7.365 $y_tail
+track 2.635 8.035 $y_mir
+track 4.135 11.7 $y_oa
+track 2.3 7.2 $y_inn
+track 3.8 5.7 $y_inp
+
+# inverter pull-down, 0.42/1, gate on oa
+device xin sky130_fd_pr__nfet_01v8 11.5 6.2 {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0}
+rect m1 11.33 6.415 11.67 7.16
+via1 11.5 $y_oa
+strip 10.855 $rail_vgnd 5.835
+via1 12.145 6.045
+
+# loads, side by side in one row with dummies (dummy, xlo, xld, xhm, dummy)
+set pmos_x {1.0 2.6 4.2 5.8 7.4}
+set pmos_names {xdp1 xlo xld xhm xdp2}
+foreach x $pmos_x name $pmos_names {
+  device $name sky130_fd_pr__pfet_01v8_lvt $x 14.0 {w 2 l 0.5 nf 1 guard 0 topc 0 botc 1}
+}
+# diffusion 13.18 to 15.18, gate contact centred at 12.86
+foreach i {0 4} {
+  set x [lindex $pmos_x $i]
+  rect m1 [expr {$x - 0.51}] 12.745 [expr {$x + 0.51}] 13.18
+  strip [expr {$x - 0.395}] 15.18 $rail_vdda
+  strip [expr {$x + 0.395}] 15.18 $rail_vdda
+}
+foreach i {1 2 3} {
+  strip [expr {[lindex $pmos_x $i] - 0.395}] 15.18 $rail_vdda
+}
+rect m1 [expr {[lindex $pmos_x 1] - 0.23}] 12.745 [expr {[lindex $pmos_x 3] + 0.23}] 12.975
+set x [expr {[lindex $pmos_x 2] + 0.395}]
+rect m1 [expr {$x - 0.115}] 12.745 [expr {$x + 0.115}] 13.18
+via1 $x $y_pmir
+via1 [expr {[lindex $pmos_x 1] + 0.395}] $y_poa
+via1 [expr {[lindex $pmos_x 3] + 0.395}] $y_phx
+
+# power-down pull-ups, hysteresis switch and inverter pull-up
+device xpd1 sky130_fd_pr__pfet_01v8 10.0 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
+device xpd2 sky130_fd_pr__pfet_01v8 11.3 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
+device xhs sky130_fd_pr__pfet_01v8 12.6 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
+device xip sky130_fd_pr__pfet_01v8 14.2 14.5 {w 3 l 0.18 nf 1 guard 0 topc 0 botc 1}
+# diffusions start at 13.18, gate contacts centred at 12.86
+strip 9.765 13.6 $rail_vdda
+via1 10.235 $y_pmir
+strip 11.065 13.6 $rail_vdda
+strip 11.535 13.6 [expr {$y_poa + 0.16}]
+via1 11.535 $y_poa
+rect m1 9.855 12.745 11.445 12.975
+rect m1 10.52 12.09 10.78 12.745
+via1 10.65 $y_en
+strip 12.835 13.6 [expr {$y_poa + 0.16}]
+via1 12.835 $y_poa
+strip 12.365 13.6 [expr {$y_phx + 0.16}]
+via1 12.365 $y_phx
+rect m1 12.455 11.44 12.745 12.975
+via1 12.6 $y_out_gate
+strip 13.965 16.18 $rail_vdda
+via1 14.435 $y_pout
+rect m1 14.055 12.09 14.345 12.975
+via1 14.2 $y_en
+
+track 4.395 10.435 $y_pmir
+track 2.795 14.0 $y_poa
+track 5.995 12.565 $y_phx
+track 11.945 14.635 $y_pout
+track 9.2 10.85 $y_en
+track 13.6 14.4 $y_en
+track 11.945 12.8 $y_out_gate
+
+# risers between the rows
+riser 5.5 $y_mir $y_pmir
+riser 9.0 $y_oa $y_poa
+riser 12.145 6.045 $y_pout
+via2 12.145 $y_out_gate
+riser 13.8 $y_en $y_poa
+
+# wells and taps: n-well to VDDA, substrate to VGND
+rect nwell 0.0 11.6 15.6 17.8
+tap nsd nsc 0.3 16.8 15.3 17.3
+tap psd psc 0.2 0.0 13.4 0.5
+
+# ports and inner nets
+label_on VDDA m1 0.3 16.8 15.3 17.3 1
+label_on VGND m1 0.2 0.0 13.4 0.5 2
+label_on inp m2 3.8 9.9 5.7 10.3 3
+label_on inn m2 2.3 9.1 7.2 9.5 4
+label_on tail m2 1.965 2.3 7.365 2.7 5
+label_on en m2 9.2 12.05 10.85 12.45 6
+label_on out m2 12.5 15.2 14.2 15.6 7
+label_on mir m2 6.0 13.25 8.5 13.65
+label_on oa m2 6.0 13.9 8.5 14.3
+label_on hx m2 7.0 14.55 9.0 14.95
+
+select top cell
+writeall force
+quit -noprompt
