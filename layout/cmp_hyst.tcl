@@ -80,45 +80,46 @@ set y_poa 14.1
 set y_phx 14.75
 set y_pout 15.4
 
-# input pair, common centroid (dummy, inn, inp, inp, inn, dummy)
+# input pair, common centroid in one diffusion (inn, inp, inp, inn), strips
+# mir | inn | tail | inp | oa | inp | tail | inn | mir, so oa has one drain strip as in the schematic.
 # lvt 7/0.38 a finger: the generator centres its gate on the 5 nm grid, so 0.375 cannot be drawn.
-set nmos_x {1.0 2.5 4.0 5.5 7.0 8.5}
-set nmos_names {xdn1 xpn1 xpp1 xpp2 xpn2 xdn2}
-foreach x $nmos_x name $nmos_names {
-  device $name sky130_fd_pr__nfet_01v8_lvt $x 5.0 {w 7 l 0.38 nf 1 guard 0 topc 1 botc 0}
+set pair_x 4.75
+device xpair sky130_fd_pr__nfet_01v8_lvt $pair_x 5.0 {w 7 l 0.38 nf 4 guard 0 topc 1 botc 0}
+# diffusion 1.345 to 8.345, strips 0.67 apart, gate contacts centred at 8.62
+foreach i {0 1 2 3 4} net {mir tail oa tail mir} {
+  set x [expr {$pair_x + ($i - 2) * 0.67}]
+  switch $net {
+    tail { via1 $x $y_tail }
+    mir { via1 $x $y_mir }
+    oa { via1 $x $y_oa }
+  }
 }
-# diffusion 1.345 to 8.345, gate contact centred at 8.62
-foreach i {0 5} {
-  set x [lindex $nmos_x $i]
+foreach i {0 1 2 3} {
+  set x [expr {$pair_x + ($i - 1.5) * 0.67}]
+  set y_gate [expr {($i == 0 || $i == 3) ? $y_inn : $y_inp}]
+  rect m1 [expr {$x - 0.17}] 8.505 [expr {$x + 0.17}] [expr {$y_gate + 0.16}]
+  via1 $x $y_gate
+}
+track [expr {$pair_x - 0.87}] [expr {$pair_x + 0.87}] $y_tail
+track [expr {$pair_x - 1.54}] [expr {$pair_x + 1.54}] $y_mir
+track [expr {$pair_x - 0.2}] 9.7 $y_oa
+track [expr {$pair_x - 1.205}] [expr {$pair_x + 1.205}] $y_inn
+track [expr {$pair_x - 0.535}] [expr {$pair_x + 0.535}] $y_inp
+
+# pair dummies, gate, source and drain on VGND
+foreach name {xdn1 xdn2} x [list [expr {$pair_x - 2.6}] [expr {$pair_x + 2.6}]] {
+  device $name sky130_fd_pr__nfet_01v8_lvt $x 5.0 {w 7 l 0.38 nf 1 guard 0 topc 1 botc 0}
   rect m1 [expr {$x - 0.45}] 8.345 [expr {$x + 0.45}] 8.735
   strip [expr {$x - 0.335}] $rail_vgnd 1.345
   strip [expr {$x + 0.335}] $rail_vgnd 1.345
 }
-foreach i {1 2 3 4} {
-  set x [lindex $nmos_x $i]
-  via1 [expr {$x - 0.335}] $y_tail
-  if {$i == 1 || $i == 4} {
-    via1 [expr {$x + 0.335}] $y_mir
-    set y_gate $y_inn
-  } else {
-    via1 [expr {$x + 0.335}] $y_oa
-    set y_gate $y_inp
-  }
-  rect m1 [expr {$x - 0.17}] 8.505 [expr {$x + 0.17}] [expr {$y_gate + 0.16}]
-  via1 $x $y_gate
-}
-track 1.965 7.365 $y_tail
-track 2.635 8.035 $y_mir
-track 4.135 11.7 $y_oa
-track 2.3 7.2 $y_inn
-track 3.8 5.7 $y_inp
 
 # inverter pull-down, 0.42/1, gate on oa
-device xin sky130_fd_pr__nfet_01v8 11.5 6.2 {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0}
-rect m1 11.33 6.415 11.67 7.16
-via1 11.5 $y_oa
-strip 10.855 $rail_vgnd 5.835
-via1 12.145 6.045
+device xin sky130_fd_pr__nfet_01v8 9.5 6.2 {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0}
+rect m1 9.33 6.415 9.67 7.16
+via1 9.5 $y_oa
+strip 8.855 $rail_vgnd 5.835
+via1 10.145 6.045
 
 # loads, side by side in one row with dummies (dummy, xlo, xld, xhm, dummy)
 set pmos_x {1.0 2.6 4.2 5.8 7.4}
@@ -168,32 +169,32 @@ via1 14.435 $y_pout
 rect m1 14.055 12.09 14.345 12.975
 via1 14.2 $y_en
 
-track 4.395 10.435 $y_pmir
+track 3.2 10.435 $y_pmir
 track 2.795 14.0 $y_poa
 track 5.995 12.565 $y_phx
-track 11.945 14.635 $y_pout
+track 9.945 14.635 $y_pout
 track 9.2 10.85 $y_en
 track 13.6 14.4 $y_en
-track 11.945 12.8 $y_out_gate
+track 9.945 12.8 $y_out_gate
 
 # risers between the rows
-riser 5.5 $y_mir $y_pmir
-riser 9.0 $y_oa $y_poa
-riser 12.145 6.045 $y_pout
-via2 12.145 $y_out_gate
+riser [expr {$pair_x - 1.34}] $y_mir $y_pmir
+riser $pair_x $y_oa $y_poa
+riser 10.145 6.045 $y_pout
+via2 10.145 $y_out_gate
 riser 13.8 $y_en $y_poa
 
 # wells and taps: n-well to VDDA, substrate to VGND
 rect nwell 0.0 11.6 15.6 17.8
 tap nsd nsc 0.3 16.8 15.3 17.3
-tap psd psc 0.2 0.0 13.4 0.5
+tap psd psc 0.2 0.0 11.0 0.5
 
 # ports and inner nets
 label_on VDDA m1 0.3 16.8 15.3 17.3 1
-label_on VGND m1 0.2 0.0 13.4 0.5 2
-label_on inp m2 3.8 9.9 5.7 10.3 3
-label_on inn m2 2.3 9.1 7.2 9.5 4
-label_on tail m2 1.965 2.3 7.365 2.7 5
+label_on VGND m1 0.2 0.0 11.0 0.5 2
+label_on inp m2 4.3 9.9 5.2 10.3 3
+label_on inn m2 3.6 9.1 5.9 9.5 4
+label_on tail m2 3.9 2.3 5.6 2.7 5
 label_on en m2 9.2 12.05 10.85 12.45 6
 label_on out m2 12.5 15.2 14.2 15.6 7
 label_on mir m2 6.0 13.25 8.5 13.65
