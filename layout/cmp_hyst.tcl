@@ -43,19 +43,25 @@ proc via2 {x y} {
   rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# horizontal metal2 track and vertical metal3 riser, 0.4 um wide
+# horizontal metal2 track and vertical metal3 riser, 0.3 um wide
 proc track {x1 x2 y} {
-  rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+  rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 proc riser {x y1 y2} {
-  rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+  rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
   via2 $x $y1
   via2 $x $y2
 }
 
 proc strip {x y1 y2} {
   rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+# gate contact of a pfet, carried down to a via at y
+proc gate_down {x y} {
+  rect m1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] 12.975
+  via1 $x $y
 }
 
 proc label_on {name layer x1 y1 x2 y2 {port 0}} {
@@ -65,7 +71,8 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
 }
 
 # Rows and tracks, in um. Each device has its source on the left and its drain on the right.
-# The pair's gate contacts sit above it, every pfet's below it.
+# The pair's gate contacts sit above it, every pfet's below it. The oa tracks are kept short
+# and 0.5 um clear of their neighbours, because each fF on oa adds about 0.05 ns of delay.
 set rail_vgnd 0.25
 set rail_vdda 17.05
 set y_tail 2.5
@@ -75,24 +82,20 @@ set y_inn 9.3
 set y_inp 10.1
 set y_out_gate 11.6
 set y_en 12.25
-set y_pmir 13.45
-set y_poa 14.1
-set y_phx 14.75
-set y_pout 15.4
+set y_pmir 13.4
+set y_poa 14.2
+set y_phx 15.0
+set y_pout 15.8
 
 # input pair, common centroid in one diffusion (inn, inp, inp, inn), strips
 # mir | inn | tail | inp | oa | inp | tail | inn | mir, so oa has one drain strip as in the schematic.
 # lvt 7/0.38 a finger: the generator centres its gate on the 5 nm grid, so 0.375 cannot be drawn.
-set pair_x 4.75
+set pair_x 6.595
 device xpair sky130_fd_pr__nfet_01v8_lvt $pair_x 5.0 {w 7 l 0.38 nf 4 guard 0 topc 1 botc 0}
 # diffusion 1.345 to 8.345, strips 0.67 apart, gate contacts centred at 8.62
 foreach i {0 1 2 3 4} net {mir tail oa tail mir} {
   set x [expr {$pair_x + ($i - 2) * 0.67}]
-  switch $net {
-    tail { via1 $x $y_tail }
-    mir { via1 $x $y_mir }
-    oa { via1 $x $y_oa }
-  }
+  via1 $x [set y_$net]
 }
 foreach i {0 1 2 3} {
   set x [expr {$pair_x + ($i - 1.5) * 0.67}]
@@ -102,7 +105,7 @@ foreach i {0 1 2 3} {
 }
 track [expr {$pair_x - 0.87}] [expr {$pair_x + 0.87}] $y_tail
 track [expr {$pair_x - 1.54}] [expr {$pair_x + 1.54}] $y_mir
-track [expr {$pair_x - 0.2}] 9.7 $y_oa
+track [expr {$pair_x - 0.2}] 11.5 $y_oa
 track [expr {$pair_x - 1.205}] [expr {$pair_x + 1.205}] $y_inn
 track [expr {$pair_x - 0.535}] [expr {$pair_x + 0.535}] $y_inp
 
@@ -115,19 +118,19 @@ foreach name {xdn1 xdn2} x [list [expr {$pair_x - 2.6}] [expr {$pair_x + 2.6}]] 
 }
 
 # inverter pull-down, 0.42/1, gate on oa
-device xin sky130_fd_pr__nfet_01v8 9.5 6.2 {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0}
-rect m1 9.33 6.415 9.67 7.16
-via1 9.5 $y_oa
-strip 8.855 $rail_vgnd 5.835
-via1 10.145 6.045
+device xin sky130_fd_pr__nfet_01v8 11.3 6.2 {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0}
+rect m1 11.13 6.415 11.47 7.16
+via1 11.3 $y_oa
+strip 10.655 $rail_vgnd 5.835
+via1 11.945 6.045
 
-# loads, side by side in one row with dummies (dummy, xlo, xld, xhm, dummy)
-set pmos_x {1.0 2.6 4.2 5.8 7.4}
-set pmos_names {xdp1 xlo xld xhm xdp2}
+# loads in one row with dummies (dummy, xld, xlo, xhm, dummy); xlo's drain sits over oa's strip
+set pmos_x {3.0 4.6 6.2 7.8 9.4}
+set pmos_names {xdp1 xld xlo xhm xdp2}
 foreach x $pmos_x name $pmos_names {
   device $name sky130_fd_pr__pfet_01v8_lvt $x 14.0 {w 2 l 0.5 nf 1 guard 0 topc 0 botc 1}
 }
-# diffusion 13.18 to 15.18, gate contact centred at 12.86
+# diffusion 13.18 to 15.18, gate contacts centred at 12.86
 foreach i {0 4} {
   set x [lindex $pmos_x $i]
   rect m1 [expr {$x - 0.51}] 12.745 [expr {$x + 0.51}] 13.18
@@ -138,68 +141,65 @@ foreach i {1 2 3} {
   strip [expr {[lindex $pmos_x $i] - 0.395}] 15.18 $rail_vdda
 }
 rect m1 [expr {[lindex $pmos_x 1] - 0.23}] 12.745 [expr {[lindex $pmos_x 3] + 0.23}] 12.975
-set x [expr {[lindex $pmos_x 2] + 0.395}]
+set x [expr {[lindex $pmos_x 1] + 0.395}]
 rect m1 [expr {$x - 0.115}] 12.745 [expr {$x + 0.115}] 13.18
 via1 $x $y_pmir
-via1 [expr {[lindex $pmos_x 1] + 0.395}] $y_poa
+via1 [expr {[lindex $pmos_x 2] + 0.395}] $y_poa
 via1 [expr {[lindex $pmos_x 3] + 0.395}] $y_phx
 
 # power-down pull-ups, hysteresis switch and inverter pull-up
-device xpd1 sky130_fd_pr__pfet_01v8 10.0 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
-device xpd2 sky130_fd_pr__pfet_01v8 11.3 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
-device xhs sky130_fd_pr__pfet_01v8 12.6 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
-device xip sky130_fd_pr__pfet_01v8 14.2 14.5 {w 3 l 0.18 nf 1 guard 0 topc 0 botc 1}
+device xpd1 sky130_fd_pr__pfet_01v8 1.0 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
+device xhs sky130_fd_pr__pfet_01v8 11.4 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
+device xpd2 sky130_fd_pr__pfet_01v8 12.7 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
+device xip sky130_fd_pr__pfet_01v8 14.3 14.5 {w 3 l 0.18 nf 1 guard 0 topc 0 botc 1}
 # diffusions start at 13.18, gate contacts centred at 12.86
-strip 9.765 13.6 $rail_vdda
-via1 10.235 $y_pmir
-strip 11.065 13.6 $rail_vdda
-strip 11.535 13.6 [expr {$y_poa + 0.16}]
-via1 11.535 $y_poa
-rect m1 9.855 12.745 11.445 12.975
-rect m1 10.52 12.09 10.78 12.745
-via1 10.65 $y_en
-strip 12.835 13.6 [expr {$y_poa + 0.16}]
-via1 12.835 $y_poa
-strip 12.365 13.6 [expr {$y_phx + 0.16}]
-via1 12.365 $y_phx
-rect m1 12.455 11.44 12.745 12.975
-via1 12.6 $y_out_gate
-strip 13.965 16.18 $rail_vdda
-via1 14.435 $y_pout
-rect m1 14.055 12.09 14.345 12.975
-via1 14.2 $y_en
+strip 0.765 13.6 $rail_vdda
+via1 1.235 $y_pmir
+gate_down 1.0 $y_en
+strip 11.165 13.6 [expr {$y_phx + 0.16}]
+via1 11.165 $y_phx
+strip 11.635 13.6 [expr {$y_poa + 0.16}]
+via1 11.635 $y_poa
+gate_down 11.4 $y_out_gate
+strip 12.465 13.6 $rail_vdda
+strip 12.935 13.6 [expr {$y_poa + 0.16}]
+via1 12.935 $y_poa
+gate_down 12.7 $y_en
+strip 14.065 16.18 $rail_vdda
+via1 14.535 $y_pout
+gate_down 14.3 $y_en
 
-track 3.2 10.435 $y_pmir
-track 2.795 14.0 $y_poa
-track 5.995 12.565 $y_phx
-track 9.945 14.635 $y_pout
-track 9.2 10.85 $y_en
-track 13.6 14.4 $y_en
-track 9.945 12.8 $y_out_gate
+track 1.035 5.455 $y_pmir
+track [expr {$pair_x - 0.2}] 14.1 $y_poa
+track 7.995 11.365 $y_phx
+track 11.745 14.735 $y_pout
+track 0.8 12.9 $y_en
+track 13.7 14.5 $y_en
+track 11.2 12.13 $y_out_gate
 
 # risers between the rows
 riser [expr {$pair_x - 1.34}] $y_mir $y_pmir
 riser $pair_x $y_oa $y_poa
-riser 10.145 6.045 $y_pout
-via2 10.145 $y_out_gate
-riser 13.8 $y_en $y_poa
+riser 11.945 6.045 $y_pout
+via2 11.945 $y_out_gate
+riser 13.9 $y_en $y_poa
 
 # wells and taps: n-well to VDDA, substrate to VGND
-rect nwell 0.0 11.6 15.6 17.8
-tap nsd nsc 0.3 16.8 15.3 17.3
-tap psd psc 0.2 0.0 11.0 0.5
+rect nwell 0.0 11.6 15.2 17.8
+tap nsd nsc 0.3 16.8 14.9 17.3
+tap psd psc 0.2 0.0 12.6 0.5
 
 # ports and inner nets
-label_on VDDA m1 0.3 16.8 15.3 17.3 1
-label_on VGND m1 0.2 0.0 11.0 0.5 2
-label_on inp m2 4.3 9.9 5.2 10.3 3
-label_on inn m2 3.6 9.1 5.9 9.5 4
-label_on tail m2 3.9 2.3 5.6 2.7 5
-label_on en m2 9.2 12.05 10.85 12.45 6
-label_on out m2 12.5 15.2 14.2 15.6 7
-label_on mir m2 6.0 13.25 8.5 13.65
-label_on oa m2 6.0 13.9 8.5 14.3
-label_on hx m2 7.0 14.55 9.0 14.95
+label_on VDDA m1 0.3 16.8 14.9 17.3 1
+label_on VGND m1 0.2 0.0 12.6 0.5 2
+label_on inp m2 6.1 10.0 7.1 10.2 3
+label_on inn m2 5.4 9.2 7.8 9.4 4
+label_on tail m2 5.8 2.4 7.4 2.6 5
+label_on en m2 2.0 12.15 4.0 12.35 6
+label_on out m2 12.5 15.7 14.2 15.9 7
+label_on mir m2 1.5 13.3 4.5 13.5
+label_on oa m2 7.0 14.1 10.0 14.3
+label_on hx m2 8.5 14.9 10.5 15.1
 
 select top cell
 writeall force
