@@ -39,6 +39,7 @@ cvb vbp_nl vgnd 0.25p
 * headroom replicas
 * Extraction renames the detectors' devices, so copies of the pair and loads sit on the
 * labelled node voltages and give vds and vdsat instead. They load nothing in the circuit.
+* In a mismatch run the copies draw offsets of their own, not those of the devices they copy.
 .subckt headroom_copy vdda vgnd inp inn tail mir oa
 xpn mir inn tail vgnd sky130_fd_pr__nfet_01v8_lvt w=14 l=0.38 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xpp oa inp tail vgnd sky130_fd_pr__nfet_01v8_lvt w=14 l=0.38 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16

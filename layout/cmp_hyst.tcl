@@ -72,7 +72,7 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
 
 # Rows and tracks, in um. Each device has its source on the left and its drain on the right.
 # The pair's gate contacts sit above it, every pfet's below it. The oa tracks are kept short
-# and 0.5 um clear of their neighbours, because each fF on oa adds about 0.05 ns of delay.
+# and 0.5 um clear of their neighbours, because oa's capacitance sets the detector delay.
 set rail_vgnd 0.25
 set rail_vdda 17.05
 set y_tail 2.5
