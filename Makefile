@@ -20,6 +20,11 @@ build/artrise_cosim.vvp: $(RTL) | build
 
 # one Magic script a drawn block; Magic exits 0 on a failed script, so the cell file is checked
 layout: $(LAYOUTS)
+	@drawn=$$(sed -n 's/^header: bus VDDL high .* total \([0-9.]*\) ohm$$/\1/p' build/layout/header.log); \
+	for bus in "rbd VDDL vddl_hdr" "rbv vvdd_hdr VVDD"; do \
+	    grep -qx "$$bus $$drawn" netlists/artrise_core.spice || \
+	    { echo "layout: $$bus in netlists/artrise_core.spice is not the drawn $$drawn ohm"; exit 1; }; \
+	done
 
 build/layout/%.mag: layout/%.tcl | build
 	mkdir -p build/layout

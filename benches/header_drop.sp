@@ -7,8 +7,8 @@ rg2 vddl g2 50
 rg3 vgnd g3 50
 
 * drawn bus metal, as rbd and rbv in the core netlist (layout/header.tcl prints them)
-rbd vddl vddl_hdr 0.181
-rbv vvdd_hdr vvdd 0.181
+rbd vddl vddl_hdr 0.404
+rbv vvdd_hdr vvdd 0.404
 xhdr vddl_hdr vvdd_hdr g1 g2 g3 header
 
 iload vvdd vgnd 10m

@@ -231,9 +231,9 @@ proc column_sections {half_width boxes} {
 # Every tap in an array draws the same current, and the devices' resistance is far above the
 # bus's, so a bus fed at one end and tapped along a length with resistance R adds R/3 to the
 # array's resistance (R/12 fed at its middle or drained at both ends).
-# Through-going parts carry the whole current and count in full. The path starts at the columns'
-# metal1. The pfet model has its own source and drain resistance (rdsw), so the diffusion contacts
-# are printed apart and left out of the total.
+# Through-going parts carry the whole current and count in full. The path runs down to the
+# diffusion contacts, which count too: the drop row wants the pessimistic figure, even though the
+# pfet model's rdsw may already hold part of the contact resistance.
 set m3_stripe_span [expr {$m3_last - $m3_first}]
 set spine_span [expr {[lindex [lindex $m3_stripes end] 1] - [lindex [lindex $m3_stripes 0] 0]}]
 set via1_per_crossing [expr {[cuts 0.26 0.055 0.15 0.17] * [cuts [expr {$stripe_width - 0.2}] 0.055 0.15 0.17]}]
@@ -272,10 +272,10 @@ foreach net {VDDL VVDD} first {0 1} {
             set column [expr {$column + $fraction * $fraction * $rs(m1) * $length / $column_width / $share}]
         }
         set column [expr {($column + $rv(mcon) / $mcon_per_column) / $columns_per_net}]
-        set total [expr {$spine + $stripe + $vias1 + $column}]
         set contacts [expr {double($rv(pdc)) / ($licon_per_column * $columns_per_net)}]
-        lappend report [format "bus %s %-7s spine %.4f stripes %.4f via1 %.4f columns %.4f total %.3f ohm (diffusion contacts %.3f)" \
-            $net $corner $spine $stripe $vias1 $column $total $contacts]
+        set total [expr {$spine + $stripe + $vias1 + $column + $contacts}]
+        lappend report [format "bus %s %-7s spine %.4f stripes %.4f via1 %.4f columns %.4f contacts %.4f total %.3f ohm" \
+            $net $corner $spine $stripe $vias1 $column $contacts $total]
     }
 }
 
