@@ -83,15 +83,15 @@ proc cuts {length border size space} {
 set m3_w 20
 set m3_nf 25
 set m3_l 0.18
-set m3_step [expr {$m3_nf * $pitch(0.18) + 2 * $ring_offset}]
+set m3_step [expr {$m3_nf * $pitch($m3_l) + 2 * $ring_offset}]
 set m3_x {}
 for {set k 0} {$k < 5} {incr k} {
     set x [expr {$k * $m3_step}]
     lappend m3_x $x
     pfet m3_$k $x 0 $m3_w $m3_l $m3_nf
 }
-set m3_first [lindex [columns [lindex $m3_x 0] $m3_nf 0.18] 0]
-set m3_last [lindex [columns [lindex $m3_x end] $m3_nf 0.18] end]
+set m3_first [lindex [columns [lindex $m3_x 0] $m3_nf $m3_l] 0]
+set m3_last [lindex [columns [lindex $m3_x end] $m3_nf $m3_l] end]
 set ring_left [expr {$m3_first - $ring_offset}]
 set ring_right [expr {$m3_last + $ring_offset}]
 
@@ -135,7 +135,7 @@ foreach s $m3_stripes i {0 1 2 3 4 5 6 7} {
 set m3_columns 0
 foreach x $m3_x {
     set i 0
-    foreach c [columns $x $m3_nf 0.18] {
+    foreach c [columns $x $m3_nf $m3_l] {
         foreach s $m3_stripes j {0 1 2 3 4 5 6 7} {
             if {($i + $j) % 2 == 1} {column_via $c {*}$s}
         }
@@ -152,7 +152,7 @@ for {set k 0} {$k <= 5} {incr k} {
 
 # M3 gate bus
 gate_bus [expr {$strap_x - 0.4}] $strap_x [expr {$strap_x - 0.4}] \
-    [expr {$m3_last - $pitch(0.18) / 2 + $pad_half}] 0 $m3_w
+    [expr {$m3_last - $pitch($m3_l) / 2 + $pad_half}] 0 $m3_w
 
 # M2 and M1 stripes: VDDL above the row's centre, VVDD below
 set b_vddl [list [expr {$row_b + 0.15}] [expr {$row_b + 0.95}]]
