@@ -77,3 +77,31 @@ about 24 mV at tt and the VDDA current during a wake to about 90 uA. The plan as
 M2's output resistance. At 0.25 um M2 still carries 1.5 to 1.7 mA over the corners, which the wake rows accept.
 The rise is now 3.0 ns at tt but stays under 3 ns at ss and ff, and the M1 pull-up was lengthened to 0.42/1.65 to
 keep M1's turn-off at 3 ns at ss, where the faster rail made it 2.9 ns.
+
+The drop margin at ss was 11% with the bus metal only estimated
+---------------------------------------------------------------
+
+With M3 at 2000 um and 0.35 ohm estimated in each header bus, the drop at ss was 31.9 mV against 36 mV, and the
+drawn buses were still to come. M3 is now 2500 um (five 500 um devices), which costs 0.38 uA of sleep current at ff
+and 25% more gate charge for its driver. The drawn buses (layout/header.tcl) come to 0.181 ohm a side in metal and
+vias at the kit's high-resistance corner, and 0.404 ohm with the diffusion contacts. The core carries the 0.404 ohm
+figure, because the row wants the pessimistic one and the pfet model's rdsw need not hold the contacts. The drop at
+ss is then 27.96 mV in ``signoff sim signoff/artrise.toml drop --corner ss`` with the header extracted, a margin of
+22%. A scratch run with Magic's resistance extraction of the header (parasitics = "rc", bus resistors taken out of
+the bench) read 31.7 mV, about 0.6 ohm a side. Magic joins each 20 um device to its network at one point, so part
+of that figure is diffusion that the fingers do not see, but the two readings bracket the drop at 28 to 32 mV.
+
+The input pair's length did not survive the drawing
+---------------------------------------------------
+
+cmp_hyst's pair was 14/0.375. The kit's generator centres the gate on the 5 nm grid, so the drawn gate is 0.38 um,
+and LVS refused the 1.3% difference. The schematic now reads 0.38 um, and the headroom copies in the trip bench
+follow it. The trip figures at tt moved in the last digit only.
+
+Extraction slowed the detectors by 0.6 ns
+-----------------------------------------
+
+The first drawn cmp_hyst read a MS_START delay of 2.30 ns at tt against 1.60 ns on the schematic. Scratch copies of
+the extracted netlist showed that the wiring on oa alone cost 0.45 ns and on mir 0.25 ns. oa now rises straight
+from the pair's single drain strip, which took its wiring from 10.2 to 7.2 fF and the delay to 2.16 ns. Most of the
+rest is the device strips themselves. The later MS_START edge moves the M1 hand-off at ss the wrong way.
