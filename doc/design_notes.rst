@@ -77,3 +77,80 @@ about 24 mV at tt and the VDDA current during a wake to about 90 uA. The plan as
 M2's output resistance. At 0.25 um M2 still carries 1.5 to 1.7 mA over the corners, which the wake rows accept.
 The rise is now 3.0 ns at tt but stays under 3 ns at ss and ff, and the M1 pull-up was lengthened to 0.42/1.65 to
 keep M1's turn-off at 3 ns at ss, where the faster rail made it 2.9 ns.
+
+M1 could not be off by REF2 at ss while only MS_START ended it
+--------------------------------------------------------------
+
+In the plain wake at ss (run ``signoff sim signoff/artrise.toml wake --corner ss`` before this change), MS_START
+rose at 41.4 ns with VVDD at 1.10 V, and VVDD crossed REF2 (1.104 V) 0.1 ns later with M1 still at 286 uA. From REF1
+to REF2 the window is 0.17 V wide at ss, and M1 and M2 crossed it in about 2.5 ns, which is no longer than the
+MS_START delay itself. No turn-off that waits for MS_START can then reach 50 uA by REF2, and the m1_current_fall row
+holds the fall itself to 3 ns or more.
+
+The driver now also ends M1 a fixed time after arm. A 0.42/4 nfet limiter at full gate drive discharges 3/3.5 of
+nfet gate, and the inverted node (late) is a second set input of the start latch, beside ms_start. late rises 6.8 ns
+after arm at tt, 9.1 ns at ss and 5.9 ns at ff, so M1's turn-off starts with VVDD near 0.7 V at tt and ss, and
+together with MS_START at ff. Starting lower on VVDD, M1's current fell in 2.99 ns at ss in a scratch run, so the
+follower of the pull-up went from 0.42/1.65 to 0.42/1.8 (3.21 ns). In the plain wake M1 now carries 0.22 uA at REF2
+at ss, 0.05 uA at tt and 0.12 uA at ff, and at most 1.4 uA over the 20 mismatch seeds at tt, where it read 8 to 48
+uA before. The wake at ss takes 46.6 ns instead of 42.6 ns because M1 adds less charge.
+
+Dummies at the boost gate did not remove M2's step
+--------------------------------------------------
+
+m2_settle read 4.18 ns at ss because M2's peak in the window was not its plateau of about 1.39 mA but a 0.1 ns step
+to 1.51 mA at 35.9 ns, as bst fell and the boost window closed. The channel charge of the 10 um transmission gate
+was the suspect. Half-width shorted dummies on the vbp_nl side, driven by the opposite phase, left the step as it
+was (1.509 mA against 1.507 mA, scratch run at ss), so the charge either goes almost all to M2's side or is not the
+source. They also slowed the kick when the window opens, vbp_nl stood at 0.96 V instead of 0.88 V 0.5 ns after
+det_en, and m2_settle read 4.82 ns. The dummies were taken out.
+
+The boost window now closes 16 to 24 ns after nl_on
+---------------------------------------------------
+
+A window lasting as long as nl_on put the step at ready, where M2 carries only a few microamps, and gave 3.56 ns at
+ss in a scratch run. But ending the boost's 100 uA at ready rang VGND through the shared return just as VVDD
+flattens, and the dip at ff rose from 13.3 mV to 18.7 mV (17.0 mV with the sink ending after the gate, scratch
+runs). The window now closes on a timer of its own in the bias, a 0.42/8 nfet limiter discharging 4.5/3.5 of gate,
+16 ns after nl_on at ff and 24 ns at ss. By then VVDD's rise has taken M2 well below its early plateau, so the step
+no longer sets its peak, and VVDD is still rising fast enough that VGND's ring does not show as a dip (12.8 mV at
+ff). m2_settle is 3.49 ns at ss, 2.59 ns at tt and 2.27 ns at ff. The mean VDDA current during the wake went from 90
+to 116 uA at tt (200 uA row), and VGND's peak-to-peak at tt from 23.2 to 18.4 mV.
+
+With the step no longer setting the peak, M2's current rises in 1.9 ns at tt and ff and 2.2 ns at ss. The 3.10 ns at
+tt and 2.99 ns at ss before this change were read against the step's peak, which put the 90% point late. The
+m2_current_rise row stays open, and its cause is in the note below.
+
+M2's kick and boost cannot give a 3 ns rise at both ss and ff
+-------------------------------------------------------------
+
+m2_settle and m2_current_rise together leave about 1 ns from det_en to M2's 10% point and ask for 3 ns from there to
+90%. In the scratch runs the dead band before M2 conducts is 0.9 V wide at ss and 0.48 V at ff, and the conducting
+band from first current to the settled gate is 0.38 V at ss and 0.56 V at ff. The kick moves vbp_nl by a fixed share
+of VDDA, and with the boost's first few hundred picoseconds it takes the gate down 0.74 V at ss and 0.8 V at ff. At
+ss it stops 0.16 V short of conduction, and at ff it lands 0.3 V inside the conducting band, where M2 reaches 15%
+within 0.4 ns. The boost's 125 uA then takes M2 from 10% to 90% in 1.9 to 2.2 ns at every corner. Slowing the boost
+delays M2's start at ss past the 4 ns of m2_settle, and a larger kick steps M2 on at ff. What is needed is a
+pull-down that crosses the dead band fast and stops at a voltage that tracks M2's threshold, followed by a slower
+approach than the boost gives. That was not built.
+
+A ramp capacitor on M3's gate slowed the dead band as much as the takeover
+-------------------------------------------------------------------------
+
+M3's current rises as its conductance passes M2's, which is in deep triode with 13 to 17 mV across it. A DC scratch
+run of the 2500 um device with 17 mV across it puts that crossing, about 5 mS, at 0.94 V of gate drive at ss, 0.72 V
+at tt and 0.52 V at ff. A pfet of 60/10 between VDDL and g3, meant to add capacitance only once its channel forms
+there as the M1 ramp capacitor does, slowed the gate in the dead band by 1.9 times and in the takeover band by only
+1.6 times (scratch run at ss). M3 then took over near ready at tt, together with M2's park and the domain's first
+cycles, and the figure fell from 1.87 to 0.48 ns at tt while it rose from 1.55 to 2.58 ns at ss. The capacitor was
+taken out.
+
+The figure i3_rise_ns takes M3's peak over a window that runs 20 ns past ready, where M3 carries the domain's
+switching current. With the present drivers (scratch runs), M3's takeover peaks at 336 uA at tt and its current
+after ready reaches 289 uA. At ff the current after ready, 353 uA, already exceeds the takeover peak of 336 uA. A
+takeover slow enough for 3 ns puts the same 0.3 pC into the decap over a longer time, so its peak falls below the
+domain's (247 uA at tt and 177 uA at ss with the capacitor, both after ready), and the figure then times an edge of
+the domain's current. A two-speed pull-down that slows just past threshold would also have to finish within the 8 ns
+of POST_BOOST before ready, with the takeover point spread over 0.42 V of gate drive across the corners. The row
+stays open, since what it needs, a window that ends at ready or a longer POST_BOOST, lies in the bench and the
+sequencer.

@@ -77,10 +77,10 @@ xvm vm iref VGND VGND sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=5 ad=0.58 as=1.16 pd=
 * 4 um switch: vbp_nl sits only 0.34 V above VGND at ss, so the stack must drop little
 xvs vbp_nl nl_on vm VGND sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* boost window
-* d1 is nl_on delayed by about 5 ns (ff) to 13 ns (ss); the window must outlast the M2 rise at ff
+* park delay
+* d1 is nl_on delayed by about 5 ns (ff) to 13 ns (ss), for the clamp below
 xw1 d1 nl_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L = 8 pull-down makes the falling delay as long as the rising one, for the clamp below
+* L = 8 pull-down makes the falling delay as long as the rising one
 xw2 d1 nl_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1/1 gate capacitance on d1 sets the delay
 xwc VGND d1 VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,32 +89,41 @@ xw3 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd
 xw4 d2 d1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw5 d3 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xw6 d3 d2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bst = nl_on & d2 (NAND, then 2/1 inverters that drive the 10 um transmission gate)
+
+* boost window
+* Closing the window steps M2's current up by 10 to 14% for about 0.1 ns. The window closes
+* 16 ns (ff) to 24 ns (ss) after nl_on, once VVDD's rise has taken M2 further than that below
+* its early plateau, so the step sets neither M2's peak nor its settling figure. Closing at
+* nl_on's fall instead rang VGND at ready with the boost's 100 uA and raised VVDD's dip at ff.
+* precharged while nl_on is low, then a 0.42/8 limiter at full drive discharges 4.5/3.5 of gate
+xq1 wn nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq2 wn nl_on wq VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq3 wq VDDA VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqc VGND wn VGND VGND sky130_fd_pr__nfet_01v8 w=4.5 l=3.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* logic-size inverters squaring the slow edge
+xq4 wo_b wn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq5 wo_b wn VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq6 wo wo_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq7 wo wo_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bst = nl_on & wo (NAND, then 2/1 inverters that drive the 10 um transmission gate)
 xw7 bn nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw8 bn d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xw8 bn wo VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xw9 bn nl_on w1 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw10 w1 d2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xw10 w1 wo VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xw11 bst bn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xw12 bst bn VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw13 bst_b bst VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xw14 bst_b bst VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the sink window ends one slow inverter (0.42/0.5) after the diode window
-xw15 d4 d3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw16 d4 d3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bsk = nl_on & d4, the same NAND and driver sizes
-xw17 sn nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw18 sn d4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw19 sn nl_on w2 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw20 w2 d4 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw21 bsk sn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xw22 bsk sn VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the sink switch follows bst_b; its 0.42/1 pull-down ends the sink about 0.5 ns after the gate opens
+xw21 bsk bst_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xw22 bsk bst_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw23 bsk_b bsk VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xw24 bsk_b bsk VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * M2 gate boost
 * Four copies of the diode and of its sink pull M2's 0.25 pF gate down in about 3.5 ns and
-* settle at the diode's own voltage. The sink pulls from bx, not from vbp_nl: when the window
-* closes the gate opens first and the sink then only discharges bx, so M2 sees no current step.
+* settle at the diode's own voltage. The sink pulls from bx, not from vbp_nl, and ends after
+* the gate opens, so it then only discharges bx.
 * four 2 um fingers of the diode (boost 100 uA)
 xbd bx vbp_nl VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * 10 um transmission gate, so the boost diode stays diode-connected at 125 uA

@@ -1,13 +1,28 @@
 * Artrise segment driver: MS_START latch and ramped gate drives for M1 and M3
 .subckt seg_driver VDDL VGND arm post_on ms_start g1 g3
 
+* M1 time limit
+* At ss the trip gap is crossed within the MS_START delay, so M1 could not be off by REF2
+* if only MS_START ended it. late rises a fixed time after arm and ends M1 as MS_START does.
+* precharge while disarmed
+xt1 tn arm VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/4 limiter at full gate drive
+xt2 tn arm tx VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt3 tx VDDL VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 3/3.5 of gate: late rises 6.8 ns after arm at tt, 9.1 ns at ss and 5.9 ns at ff
+xtc VGND tn VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=3.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xt4 late tn VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt5 late tn VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * start latch
-* seen_b = !(arm & (ms_start | seen)): set by ms_start while armed, cleared by arm itself
+* seen_b = !(arm & (ms_start | late | seen)): set by ms_start or late while armed, cleared by arm itself
 xl1 seen_b ms_start lp1 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2 lp1 seen VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl9 lp1 late lp2 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl2 lp2 seen VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl3 seen_b arm VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xl4 seen_b ms_start ln1 VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xl5 seen_b seen ln1 VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xl10 seen_b late ln1 VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xl6 ln1 arm VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl7 seen seen_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xl8 seen seen_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -25,10 +40,11 @@ xa6 m1_on m1_off VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.1
 * pull-down: nfet 0.42/2 at full gate drive, about 25 uA at every corner
 xd1 g1 m1_on dn1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2 dn1 VDDL VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pull-up: an nfet follower 0.42/1.65 lifts the gate to about VDDL minus one nfet threshold,
-* with about 32 uA at every corner, so the 3 ns turn-off ramp hardly moves with process
+* pull-up: an nfet follower lifts the gate to about VDDL minus one nfet threshold with a
+* current that moves little over the corners, so the 3 ns turn-off ramp hardly moves with process;
+* 0.42/1.8 keeps the fall over 3 ns at ss now that it starts with VVDD near 0.7 V
 xd3 g1 m1_off dp1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4 dp1 VDDL VDDL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1.65 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4 dp1 VDDL VDDL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * keeper: completes the swing to VDDL and holds it, 3 uA tt
 xd9 g1 m1_on dk1 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd10 dk1 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -37,8 +53,8 @@ xd10 dk1 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=
 xc1 VDDL g1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=3.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * M3 gate drive
-* about 4 pF of gate; 0.3 mA limiters give a 20 ns swing, slow enough that M2
-* replaces the charge M3's overlap capacitance takes from VVDD
+* about 5 pF of gate at 2500 um; the limiters take it to 0.15 V in about 15 ns at ss,
+* slow enough that M2 replaces the charge M3's overlap capacitance takes from VVDD
 xi1 post_b post_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2 post_b post_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xi3 post_c post_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
