@@ -103,11 +103,11 @@ bench that shows it.
        detector delay and M1's turn-off then carry VVDD past REF2 with M1 still on, so M2 never carries the domain
        alone. No locked row sees it, because the wake still completes.
      - medium
-     - Still open. M1 was cut to 5 um and given a turn-off of about 3 ns that hardly moves with process, which
-       brings M1 under 25 uA at REF2 at tt and ff. At ss MS_START itself trips after VVDD crosses REF2, so the
-       turn-off must start below REF1 by the rise during the detector delay and the ramp.
-     - own row m1_off_at_ref2 (figure ``i1_at_ref2_ua``) at every corner: 22.6 uA tt, 0.08 uA ff, 286 uA ss,
-       listed in signoff/pending.
+     - Fixed. M1 was cut to 5 um with a turn-off of about 3 ns that hardly moves with process. At ss the gap is
+       crossed within the MS_START delay itself, so the segment driver also ends M1 a fixed time after arm (6.8 ns
+       tt, 9.1 ns ss, 5.9 ns ff), whichever comes first. The limiter needs no bias. See C4.
+     - own rows m1_off_at_ref2 (every corner), m1_off_at_ref2_mismatch (20 seeds at tt) and m1_off_at_ref2_hot
+       (ss at 85 C).
    * - C2
      - rst_n asserted in a wake step drops det_en with the other outputs at once, so a turn-off ramp that runs on
        the bias would step 2.5 mA off and ring VGND at about 98 mV.
@@ -122,11 +122,59 @@ bench that shows it.
      - M3's channel takes 25 mV of the 36 mV drop at 10 mA, and an extraction without wire resistance would hide
        the 1 ohm or more that ten squares of metal add.
      - medium
-     - M3's metal is budgeted at 0.7 ohm in all. The core netlist carries it now as 0.35 ohm in each header bus,
-       and the drop row is met with it (31.9 mV at ss). The layout is not drawn yet, so the extraction with wire
-       resistance that must replace the estimate is still to come.
-     - locked row header_drop on the schematic with the bus estimate; the header's layout and its resistive
-       extraction are listed in signoff/pending.
+     - Fixed with R13. The buses are drawn and their resistance is computed from the drawn geometry.
+     - locked row header_drop in the whole circuit and in signoff/header.toml.
+
+Review of the first cut
+-----------------------
+
+The whole circuit as first built was read as netlists and waveforms at tt, ss and ff and over 20 seeds at tt.
+Every binding row was met. These are the faults found between the blocks and against the budgets, and the change
+that a later fix brought into the architecture (C4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - M2's turn-on is the largest single event on VGND. Near 23 ns the header current rose at up to 0.90 mA/ns
+       (tt), 0.67 (ss) and 1.17 (ff), smoothed over 0.5 ns, inside VGND's 23.7 to 27.7 mV peak-to-peak.
+     - medium
+     - The step when the boost window closed is gone (the window now closes 16 to 24 ns after nl_on, below M2's
+       plateau). M2's current still rises in about 2 ns against the 3 ns budget.
+     - wake figure ``hdr_didt_ma_ns`` at every corner; own row m2_current_rise, listed in signoff/pending.
+   * - R13
+     - The drop at ss was 31.9 mV against 36 mV with the bus metal only estimated (0.35 ohm a side).
+     - medium
+     - M3 is 2500 um. layout/header.tcl prints the drawn bus resistance, 0.404 ohm a side at the kit's
+       high-resistance corner down to the diffusion contacts, and the core netlist carries that figure
+       (``make layout`` checks that the two agree).
+     - locked row header_drop in the whole circuit (header extracted) and in signoff/header.toml.
+   * - R14
+     - The bias_current row reads the mean VDDA current from the wake edge to ready. Over 5 ns its peak is about
+       twice that, which a reader could take as the row missed.
+     - low
+     - The wake bench prints the 5 ns peak beside the mean, and the README says that the row holds the mean.
+     - wake figure ``bias_peak_ua`` at every corner.
+   * - R15
+     - M1's current at REF2 over 20 seeds at tt spanned 8 to 48 uA against 50 uA, and was 286 uA at ss.
+     - medium
+     - M1 ends on MS_START or on its time limit, whichever comes first (C1, C4).
+     - own row m1_off_at_ref2_mismatch (20 seeds at tt).
+   * - C4
+     - M1's time limit is new to the architecture. If it fired long before MS_START, M2 alone would carry VVDD
+       from far below REF1 and the wake would lengthen, and a limiter that depends on the bias would stop with it
+       when SLEEP drops det_en.
+     - medium
+     - The limiter is a long nfet at full gate drive into a fixed gate capacitance, set so that it fires near
+       MS_START at tt and ahead of it only at ss. It needs neither the bias nor the clock, and arm clears it.
+     - locked row wake_time at every corner, own rows sleep_in_step_* and reset_in_step_*, and the crossings in
+       doc/crossings.rst.
 
 Runs that exist
 ---------------

@@ -71,10 +71,12 @@ PRBS domain switching at 250 MHz.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | the whole lane (benches/lane.spice): board supply and ground behind the package model, the 10 mA neighbour, iref from its own supply, clk, rst_n and wake through 50 ohm with 100 ps edges, the sequencer RTL in Icarus through d_cosim, every analog block as transistors and the PRBS domain; it starts asleep with VVDD at 0 V, wakes at 20 ns and runs 280 ns | woke, vgnd_pp_mv, vddl_pp_mv, wake_ns, vvdd_dip_mv, bias_ua, timeout, segment current rise and fall times, m2_settle_ns, vvdd_at_m1_off_mv, i1_at_ref2_ua |
+| wake | the whole lane (benches/lane.spice): board supply and ground behind the package model, the 10 mA neighbour, iref from its own supply, clk, rst_n and wake through 50 ohm with 100 ps edges, the sequencer RTL in Icarus through d_cosim, every analog block as transistors and the PRBS domain; it starts asleep with VVDD at 0 V, wakes at 20 ns and runs 280 ns | woke, vgnd_pp_mv, vddl_pp_mv, wake_ns, vvdd_dip_mv, bias_ua, bias_peak_ua, hdr_didt_ma_ns, timeout, segment current rise and fall times, m2_settle_ns, vvdd_at_m1_off_mv, i1_at_ref2_ua |
 | drop | ACTIVE control levels held for 2 us through the sequencer's output buffers, 10 mA beside the domain | drop_mv, g3_drift_mv |
 | sleep | SLEEP control levels through the same buffers, VVDD pulled to VGND through 1 kohm, current averaged over the last 200 ns of a 1 us transient | sleep_ua, sleep_vdda_ua |
-| trip | the core with its segments off and VVDD swept by a 1 V/us triangle, then a 0.1 V/ns ramp | ms_start_mv, ms_end_mv, trip_gap_mv, hysteresis_mv, headroom_mv, bias_settle_ns, delay_start_ns, delay_end_ns |
+| trip | the sense block (bias, references, both detectors) with VVDD swept by a 1 V/us triangle, then a 0.1 V/ns ramp; headroom is read from copies of the pair and loads on the labelled node voltages, because extraction renames the devices | ms_start_mv, ms_end_mv, trip_gap_mv, hysteresis_mv, headroom_mv, bias_settle_ns, delay_start_ns, delay_end_ns |
+| enable | the sense block with det_en rising while VVDD sits at 0 V or above REF2 | false_edges on the synchronised detector outputs |
+| drop (signoff/header.toml) | the drawn header alone, its gates at the ACTIVE levels, 10 mA, with the drawn bus resistance | drop_mv |
 | fsm | the sequencer's self-checking testbench and reset test in Icarus | failures, unknown_outputs |
 
 The wake bench also runs the mode changes as own rows: wake dropped for 12 ns at 30, 52, 56 and 60 ns, rst_n asserted
@@ -97,6 +99,10 @@ make wake          # one wake at typical: prints its figures and writes doc/wake
 make test          # the test command of CI: build, pytest, signoff run on every configuration, pending list
 ```
 
+Outside CI, `make layout` draws the four blocks into build/layout/ (Magic), `make png` makes the layout
+pictures in doc/ (KLayout's Python module, `$PYTHON_EXE`), and `make crossings` runs each block's shortest bench at
+the crossings of the specification's ranges and writes doc/crossings.rst.
+
 `.ci/run` installs what the project uses and then calls `make test`. While designing, a single bench at a single
 corner runs with `signoff sim signoff/artrise.toml BENCH --corner tt`.
 
@@ -104,11 +110,13 @@ corner runs with `signoff sim signoff/artrise.toml BENCH --corner tt`.
 
 | Path | Contents |
 |---|---|
-| netlists/ | one hand-written SPICE subcircuit a block: header, seg_driver, cmp_hyst, ref_start, ref_end, bias, domain, and the core that wires them |
+| netlists/ | one hand-written SPICE subcircuit a block: header, seg_driver, cmp_hyst, ref_start, ref_end, bias, domain, the sense block and the core that wire them |
+| layout/ | one Magic script a drawn block: header, cmp_hyst, ref_start, ref_end |
+| scripts/ | the crossing runs and the layout pictures |
 | rtl/ | the sequencer (artrise_fsm.sv) and its d_cosim wrapper |
 | tb/ | the sequencer's self-checking testbench and its reset test in Icarus |
-| benches/ | ngspice decks: wake, drop, sleep, trip, and the lane netlist that wake shares |
+| benches/ | ngspice decks: wake, drop, header_drop, sleep, trip, enable, the lane netlist that wake shares and the header copy that reads its segment currents |
 | measure/ | Python figures of the wake bench (dip, peak-to-peak, wake time, PRBS check) and the plot |
-| tests/ | pytest cases of measure/, inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and the plot of a wake |
+| tests/ | pytest cases of measure/, inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the configurations (whole circuit, drawn header, drawn detectors), the locked limits and the pending list |
+| doc/ | design review, design notes, crossings, the plot of a wake and the layout pictures |
