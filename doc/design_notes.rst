@@ -182,3 +182,52 @@ the domain's current. A two-speed pull-down that slows just past threshold would
 of POST_BOOST before ready, with the takeover point spread over 0.42 V of gate drive across the corners. The row
 stays open, since what it needs, a window that ends at ready or a longer POST_BOOST, lies in the bench and the
 sequencer.
+
+M1's time limit and the boost window slowed with temperature
+-----------------------------------------------------------
+
+Both timers discharged nfet gate capacitance through a long nfet at full gate drive, whose current falls with
+temperature as well as with process and supply. A scratch deck of the driver and the bias alone put M1's time
+limit (late after arm) at 10.8 ns at ss, 85 C and 4.1 ns at ff, -40 C, and the boost window's close at 29.3 ns
+and 10.8 ns after nl_on at the same two corners. The plain corners sit between them, because ss is cold and ff is
+hot.
+
+At ss, 85 C the late limit left M1 at 56.9 uA when VVDD crossed REF2 (``signoff sim signoff/artrise.toml wake
+--corner ss --at temp=85 --at t_sleep=1 --at t_reset=1 --at vvdd_start=0 --samples 0``, before this change). M1's
+follower turns it off slowly there, in 6.7 ns, so the turn-off has to start about 7 ns before REF2. At ff, -40 C
+the window closed 10.8 ns after nl_on while M2 still sat on its plateau of about 1.45 mA, and the step that the
+closing gives (vbp_nl down by 24 mV for about 0.1 ns) set M2's peak. m2_settle read 4.27 ns there. The early limit
+at ff, -40 C also cut M1 off while its current was still rising steeply, and its rise read 2.45 ns.
+
+Both timers now discharge through a poly resistor (sky130_fd_pr__res_xhigh_po, 0.35 um wide) behind a 1 um
+switch. The limit's resistor is 7.5 um long and the window's 20 um. In the limit, the first inverter trips near
+the nfet threshold (0.42 um pfet, 1 um nfet) and two inverters square its slow edge. At ss the higher threshold
+ends the wait sooner, which offsets part of the resistor's high corner. In the same scratch deck the limit now
+comes 8.1 ns after arm at ss, 85 C, 9.8 ns at ss, 5.4 ns at ff, -40 C, 5.2 ns at ff and 6.6 ns at tt. The window
+closes 18.1 ns after nl_on at ff, -40 C, 24.2 ns at ss, 85 C, 16.1 ns at ff, 31.6 ns at ss and 21.1 ns at tt.
+
+The kit's model describes the body of the resistor as an expression of its terminal voltages, and the scratch
+deck read the same current through it at -40 C and at 85 C, so ngspice applies none of the model card's
+temperature coefficient. The card's tc1 of -2.5e-3 per kelvin would make both timers about 15% faster at 85 C and 17% slower
+at -40 C on silicon. That favours the two crossings above, but it would move the limit at ss from 9.8 to about
+11.5 ns and the window at ff from 16.1 to about 13.9 ns, which these runs do not cover.
+
+With these timers, i1_at_ref2 at ss, 85 C is 6.60 uA and m2_settle at ff, -40 C is 2.58 ns. M1's rise at ff,
+-40 C went from 2.45 to 2.90 ns and its fall from 2.80 to 2.83 ns (runs as above, before the ramp
+capacitor below). The mean VDDA current during the wake rose from 100 to 117 uA at ff, -40 C, because the
+boost's 100 uA now runs longer there.
+
+M1's gate ramped too fast at ff, -40 C
+--------------------------------------
+
+The ramp capacitor on g1 only counts in M1's conducting band, where both of M1's edges are timed, so it slows the
+rise and the fall in about equal measure. It went from 4/3.5 to 5/3.5. At ff, -40 C M1's current now rises in
+3.15 ns and falls in 3.36 ns. The slower fall costs margin at ss, 85 C, where M1 now carries 8.95 uA at REF2 and
+falls in 7.30 ns, and at ss, where it carries 0.75 uA.
+
+With both changes every wake row but m2_current_rise and m3_current_rise is met at tt, ss and ff and at ss, 85 C
+and ff, -40 C (``signoff sim signoff/artrise.toml wake --corner tt`` and the same at ss and ff, with ``--at
+t_sleep=1 --at t_reset=1 --at vvdd_start=0 --samples 0``, which also run the two crossings). The wake at tt takes
+46.5 ns instead of 42.5 ns, one clock period more, while ss and ff are unchanged. At ff, -40 C i2_rise_ns fell
+from 3.47 to 1.79 ns, because the closing step no longer sets M2's peak. It now reads like the other corners,
+and the m2_current_rise row stays open as before.

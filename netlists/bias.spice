@@ -92,13 +92,15 @@ xw6 d3 d2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd
 
 * boost window
 * Closing the window steps M2's current up by 10 to 14% for about 0.1 ns. The window closes
-* 16 ns (ff) to 24 ns (ss) after nl_on, once VVDD's rise has taken M2 further than that below
+* 16 ns (ff) to 32 ns (ss) after nl_on, once VVDD's rise has taken M2 further than that below
 * its early plateau, so the step sets neither M2's peak nor its settling figure. Closing at
 * nl_on's fall instead rang VGND at ready with the boost's 100 uA and raised VVDD's dip at ff.
-* precharged while nl_on is low, then a 0.42/8 limiter at full drive discharges 4.5/3.5 of gate
+* precharged while nl_on is low, then discharged into 4.5/3.5 of gate through about 150 kohm of
+* poly; a long nfet here lost so much current with temperature that the window closed 10.8 ns
+* after nl_on at ff, -40 C, with M2 still on its plateau
 xq1 wn nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xq2 wn nl_on wq VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xq3 wq VDDA VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq2 wn nl_on wq VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq3 wq VGND VGND sky130_fd_pr__res_xhigh_po w=0.35 l=20
 xqc VGND wn VGND VGND sky130_fd_pr__nfet_01v8 w=4.5 l=3.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * logic-size inverters squaring the slow edge
 xq4 wo_b wn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -6,13 +6,21 @@
 * if only MS_START ended it. late rises a fixed time after arm and ends M1 as MS_START does.
 * precharge while disarmed
 xt1 tn arm VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/4 limiter at full gate drive
-xt2 tn arm tx VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xt3 tx VDDL VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 3/3.5 of gate: late rises 6.8 ns after arm at tt, 9.1 ns at ss and 5.9 ns at ff
+* The discharge runs through a poly resistor. A long nfet's current fell so far with temperature
+* that the limit came 10.8 ns after arm at ss, 85 C and 4.1 ns at ff, -40 C.
+xt2 tn arm tx VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 55 kohm
+xt3 tx VGND VGND sky130_fd_pr__res_xhigh_po w=0.35 l=7.5
+* 3/3.5 of gate: late rises 6.6 ns after arm at tt, 9.8 ns at ss and 5.2 ns at ff
 xtc VGND tn VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=3.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xt4 late tn VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xt5 late tn VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* trip near the nfet threshold, whose higher value at ss offsets part of the resistor's high corner
+xt4 ta tn VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt5 ta tn VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* logic-size inverters squaring the slow edge
+xt6 tb ta VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt7 tb ta VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt8 late tb VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt9 late tb VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start latch
 * seen_b = !(arm & (ms_start | late | seen)): set by ms_start or late while armed, cleared by arm itself
@@ -49,8 +57,8 @@ xd4 dp1 VDDL VDDL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.122 as=0.122 pd
 xd9 g1 m1_on dk1 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd10 dk1 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ramp capacitor: a pfet whose channel forms only below VDDL minus one threshold,
-* so the gate crosses the dead band quickly and the conducting band slowly (120 fF there)
-xc1 VDDL g1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=3.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* so the gate crosses the dead band quickly and the conducting band slowly (150 fF there)
+xc1 VDDL g1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=5 l=3.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * M3 gate drive
 * about 5 pF of gate at 2500 um; the limiters take it to 0.15 V in about 15 ns at ss,
