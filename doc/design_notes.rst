@@ -231,3 +231,20 @@ t_sleep=1 --at t_reset=1 --at vvdd_start=0 --samples 0``, which also run the two
 46.5 ns instead of 42.5 ns, one clock period more, while ss and ff are unchanged. At ff, -40 C i2_rise_ns fell
 from 3.47 to 1.79 ns, because the closing step no longer sets M2's peak. It now reads like the other corners,
 and the m2_current_rise row stays open as before.
+
+M1 fell too fast at sf, -40 C and 1.62 V
+----------------------------------------
+
+With the resistor timers and the wider ramp capacitor, the crossing runs (``signoff sim
+build/crossings/crossings.toml wake --corner NAME --samples 0 --at t_sleep=1 --at t_reset=1 --at vvdd_start=0``)
+met all but one of the rows that they had missed. At fs, 85 C and 1.62 V M1 carried 28.4 uA at REF2 (83.5 uA in ``make
+crossings`` before). At sf, -40 C and 1.98 V m2_settle read 3.07 ns (12.7 ns), M1's rise 3.71 ns (2.76 ns) and its
+fall 3.04 ns. At sf, -40 C and 1.62 V m2_settle read 3.57 ns (5.14 ns), but M1's current fell in 2.80 ns.
+
+There the slow nfet pull-down had taken M1 only to 297 uA when its time limit ended it, so the gate had little way
+to go before M1 was off. The follower's limiter went from 0.42/1.8 to 0.42/2. M1's fall at sf, -40 C and 1.62 V
+is now 3.04 ns, and M1 carries 30.6 uA at REF2 at fs, 85 C and 1.62 V, 10.7 uA at ss, 85 C and 1.37 uA at ss.
+
+With the longer follower, the wakes at tt, ss and ff (runs as in the note above, which also cover ss, 85 C and
+ff, -40 C) still meet every wake row but m2_current_rise and m3_current_rise. M1's fall at ff, -40 C is 3.56 ns
+and its rise 3.15 ns, and m2_settle there is 2.58 ns.

@@ -50,9 +50,10 @@ xd1 g1 m1_on dn1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58
 xd2 dn1 VDDL VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pull-up: an nfet follower lifts the gate to about VDDL minus one nfet threshold with a
 * current that moves little over the corners, so the 3 ns turn-off ramp hardly moves with process;
-* 0.42/1.8 keeps the fall over 3 ns at ss now that it starts with VVDD near 0.7 V
+* 0.42/2 keeps the fall over 3 ns at sf, -40 C and 1.62 V, where M1 peaks at only 300 uA
+* and the gate has little way to go before M1 is off
 xd3 g1 m1_off dp1 VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4 dp1 VDDL VDDL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4 dp1 VDDL VDDL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * keeper: completes the swing to VDDL and holds it, 3 uA tt
 xd9 g1 m1_on dk1 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd10 dk1 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
