@@ -206,16 +206,17 @@ ends the wait sooner, which offsets part of the resistor's high corner. In the s
 comes 8.1 ns after arm at ss, 85 C, 9.8 ns at ss, 5.4 ns at ff, -40 C, 5.2 ns at ff and 6.6 ns at tt. The window
 closes 18.1 ns after nl_on at ff, -40 C, 24.2 ns at ss, 85 C, 16.1 ns at ff, 31.6 ns at ss and 21.1 ns at tt.
 
-The kit's model describes the body of the resistor as an expression of its terminal voltages, and the scratch
-deck read the same current through it at -40 C and at 85 C, so ngspice applies none of the model card's
-temperature coefficient. The card's tc1 of -2.5e-3 per kelvin would make both timers about 15% faster at 85 C and 17% slower
+The kit's model describes the body of the resistor as an expression of its terminal voltages, and the scratch deck
+read the same current through it at -40 C and at 85 C, so ngspice applies none of the model card's temperature
+coefficient. The card's tc1 of -2.5e-3 per kelvin would make both timers about 15% faster at 85 C and 17% slower
 at -40 C on silicon. That favours the two crossings above, but it would move the limit at ss from 9.8 to about
 11.5 ns and the window at ff from 16.1 to about 13.9 ns, which these runs do not cover.
 
 With these timers, i1_at_ref2 at ss, 85 C is 6.60 uA and m2_settle at ff, -40 C is 2.58 ns. M1's rise at ff,
 -40 C went from 2.45 to 2.90 ns and its fall from 2.80 to 2.83 ns (runs as above, before the ramp
-capacitor below). The mean VDDA current during the wake rose from 100 to 117 uA at ff, -40 C, because the
-boost's 100 uA now runs longer there.
+capacitor below). The mean VDDA current during the wake rose from 100 to 117 uA at ff, -40 C and from 120 to
+136 uA at ss, because the boost's 100 uA now runs longer there. The bias_current row, judged at tt, reads 118 uA
+against 200 uA.
 
 M1's gate ramped too fast at ff, -40 C
 --------------------------------------
@@ -237,9 +238,9 @@ M1 fell too fast at sf, -40 C and 1.62 V
 
 With the resistor timers and the wider ramp capacitor, the crossing runs (``signoff sim
 build/crossings/crossings.toml wake --corner NAME --samples 0 --at t_sleep=1 --at t_reset=1 --at vvdd_start=0``)
-met all but one of the rows that they had missed. At fs, 85 C and 1.62 V M1 carried 28.4 uA at REF2 (83.5 uA in ``make
-crossings`` before). At sf, -40 C and 1.98 V m2_settle read 3.07 ns (12.7 ns), M1's rise 3.71 ns (2.76 ns) and its
-fall 3.04 ns. At sf, -40 C and 1.62 V m2_settle read 3.57 ns (5.14 ns), but M1's current fell in 2.80 ns.
+met all but one of the rows that they had missed. At fs, 85 C and 1.62 V M1 carried 28.4 uA at REF2 (83.5 uA in
+``make crossings`` before). At sf, -40 C and 1.98 V m2_settle read 3.07 ns (12.7 ns), M1's rise 3.71 ns (2.76 ns)
+and its fall 3.04 ns. At sf, -40 C and 1.62 V m2_settle read 3.57 ns (5.14 ns), but M1's current fell in 2.80 ns.
 
 There the slow nfet pull-down had taken M1 only to 297 uA when its time limit ended it, so the gate had little way
 to go before M1 was off. The follower's limiter went from 0.42/1.8 to 0.42/2. M1's fall at sf, -40 C and 1.62 V
