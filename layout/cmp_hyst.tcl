@@ -74,7 +74,11 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
 # The pair's gate contacts sit above it, every pfet's below it. The oa tracks are kept short
 # and 0.5 um clear of their neighbours, because oa's capacitance sets the detector delay.
 set rail_vgnd 0.25
-set rail_vdda 17.05
+set w_load 3
+set w_inv 2
+set l_inv 0.42
+set load_top [expr {13.18 + $w_load}]
+set rail_vdda [expr {$load_top + 0.8}]
 set y_tail 2.5
 set y_mir 4.8
 set y_oa 7.0
@@ -128,17 +132,17 @@ via1 11.945 6.045
 set pmos_x {3.0 4.6 6.2 7.8 9.4}
 set pmos_names {xdp1 xld xlo xhm xdp2}
 foreach x $pmos_x name $pmos_names {
-  device $name sky130_fd_pr__pfet_01v8_lvt $x 14.0 {w 2 l 0.5 nf 1 guard 0 topc 0 botc 1}
+  device $name sky130_fd_pr__pfet_01v8_lvt $x [expr {13.0 + $w_load / 2.0}] [list w $w_load l 0.5 nf 1 guard 0 topc 0 botc 1]
 }
-# diffusion 13.18 to 15.18, gate contacts centred at 12.86
+# diffusion from 13.18 up, gate contacts centred at 12.86
 foreach i {0 4} {
   set x [lindex $pmos_x $i]
   rect m1 [expr {$x - 0.51}] 12.745 [expr {$x + 0.51}] 13.18
-  strip [expr {$x - 0.395}] 15.18 $rail_vdda
-  strip [expr {$x + 0.395}] 15.18 $rail_vdda
+  strip [expr {$x - 0.395}] $load_top $rail_vdda
+  strip [expr {$x + 0.395}] $load_top $rail_vdda
 }
 foreach i {1 2 3} {
-  strip [expr {[lindex $pmos_x $i] - 0.395}] 15.18 $rail_vdda
+  strip [expr {[lindex $pmos_x $i] - 0.395}] $load_top $rail_vdda
 }
 rect m1 [expr {[lindex $pmos_x 1] - 0.23}] 12.745 [expr {[lindex $pmos_x 3] + 0.23}] 12.975
 set x [expr {[lindex $pmos_x 1] + 0.395}]
@@ -149,30 +153,31 @@ via1 [expr {[lindex $pmos_x 3] + 0.395}] $y_phx
 
 # power-down pull-ups, hysteresis switch and inverter pull-up
 device xpd1 sky130_fd_pr__pfet_01v8 1.0 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
-device xhs sky130_fd_pr__pfet_01v8 11.4 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
+device xhs sky130_fd_pr__pfet_01v8_lvt 11.4 13.5 {w 1 l 0.35 nf 1 guard 0 topc 0 botc 1}
 device xpd2 sky130_fd_pr__pfet_01v8 12.7 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
-device xip sky130_fd_pr__pfet_01v8 14.3 14.5 {w 3 l 0.18 nf 1 guard 0 topc 0 botc 1}
+device xip sky130_fd_pr__pfet_01v8_lvt 14.3 [expr {13.0 + $w_inv / 2.0}] [list w $w_inv l $l_inv nf 1 guard 0 topc 0 botc 1]
 # diffusions start at 13.18, gate contacts centred at 12.86
 strip 0.765 13.6 $rail_vdda
 via1 1.235 $y_pmir
 gate_down 1.0 $y_en
-strip 11.165 13.6 [expr {$y_phx + 0.16}]
-via1 11.165 $y_phx
-strip 11.635 13.6 [expr {$y_poa + 0.16}]
-via1 11.635 $y_poa
+strip 11.08 13.6 [expr {$y_phx + 0.16}]
+via1 11.08 $y_phx
+strip 11.72 13.6 [expr {$y_poa + 0.16}]
+via1 11.72 $y_poa
 gate_down 11.4 $y_out_gate
 strip 12.465 13.6 $rail_vdda
 strip 12.935 13.6 [expr {$y_poa + 0.16}]
 via1 12.935 $y_poa
 gate_down 12.7 $y_en
-strip 14.065 16.18 $rail_vdda
-via1 14.535 $y_pout
+strip [expr {14.155 - $l_inv / 2.0}] [expr {13.18 + $w_inv}] $rail_vdda
+strip [expr {14.445 + $l_inv / 2.0}] 13.6 [expr {$y_pout + 0.16}]
+via1 [expr {14.445 + $l_inv / 2.0}] $y_pout
 gate_down 14.3 $y_en
 
 track 1.035 5.455 $y_pmir
 track [expr {$pair_x - 0.2}] 14.1 $y_poa
 track 7.995 11.365 $y_phx
-track 11.745 14.735 $y_pout
+track 11.745 14.855 $y_pout
 track 0.8 12.9 $y_en
 track 13.7 14.5 $y_en
 track 11.2 12.13 $y_out_gate
@@ -185,12 +190,12 @@ via2 11.945 $y_out_gate
 riser 13.9 $y_en $y_poa
 
 # wells and taps: n-well to VDDA, substrate to VGND
-rect nwell 0.0 11.6 15.2 17.8
-tap nsd nsc 0.3 16.8 14.9 17.3
+rect nwell 0.0 11.6 15.2 [expr {$rail_vdda + 0.75}]
+tap nsd nsc 0.3 [expr {$rail_vdda - 0.25}] 14.9 [expr {$rail_vdda + 0.25}]
 tap psd psc 0.2 0.0 12.6 0.5
 
 # ports and inner nets
-label_on VDDA m1 0.3 16.8 14.9 17.3 1
+label_on VDDA m1 0.3 [expr {$rail_vdda - 0.25}] 14.9 [expr {$rail_vdda + 0.25}] 1
 label_on VGND m1 0.2 0.0 12.6 0.5 2
 label_on inp m2 6.1 10.0 7.1 10.2 3
 label_on inn m2 5.4 9.2 7.8 9.4 4

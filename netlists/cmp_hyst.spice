@@ -10,17 +10,20 @@ xpn mir inn tail VGND sky130_fd_pr__nfet_01v8_lvt w=14 l=0.38 nf=2 ad=2.03 as=4.
 xpp oa inp tail VGND sky130_fd_pr__nfet_01v8_lvt w=14 l=0.38 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * mirror load
-* lvt 2/0.5: Vsg stays near 0.9 V at ss and sf, so the pair keeps its drain headroom with
-* inn at REF2; with the pair this gives about 4.3 mV of offset sigma at tt
-xld mir mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlo oa mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt 3/0.5: Vsg stays near 0.9 V at ss and sf, so the pair keeps its drain headroom with
+* inn at REF2. At 2 um the loads needed 0.37 V of Vdsat at fs, 85 C, which left xlo in
+* triode just before the trip once the inverter switched closer to VDDA.
+xld mir mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlo oa mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hysteresis
 * While out is low a third copy of the load doubles the pull-up on oa, so the rising trip needs
 * the pair split 2:1, about 35 to 45 mV above inn; the falling trip stays at inn.
-xhm hx mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* minimum switch, driven by out
-xhs oa out hx VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhm hx mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* lvt 1/0.35 switch, driven by out. Its source sits near the inverter's switching point, which
+* is 0.7 V at sf, -40 C, 1.62 V; a minimum pfet_01v8 barely conducted there and cut the copy's
+* current, so the hysteresis followed the corner as well as kT/q.
+xhs oa out hx VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
 * minimum pull-ups: with en low both OTA nodes sit at VDDA, out is held low by the inverter and
@@ -30,10 +33,11 @@ xpd1 mir en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 xpd2 oa en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverter
-* 3/0.18 pfet: drives the buffer, the start latch and 100 um of wire fast enough that the
-* MS_START delay at ss is 1.85 ns rather than 2.2 ns with 1 um
-xip out oa VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 0.42/1 nfet: weak, so the switching point sits near VDDA - 0.85 V and the crowbar peaks
-* at 6.5 uA (tt, 18 uA ff)
+* lvt 2/0.42 pfet: switches 0.45 to 0.8 V below VDDA. oa cannot fall below the MS_END tail
+* node, which sits about 1.05 V below VDDA at sf, -40 C, 1.98 V, where a 3/0.18 pfet_01v8
+* switched at 0.9 V and MS_END barely tripped. L = 0.42 rather than 0.35 keeps the switching
+* point low enough for xlo to stay saturated before the trip at fs, 85 C.
+xip out oa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.42 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.42/1 nfet: weak, so the crowbar stays small while oa crosses the switching point
 xin out oa VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
