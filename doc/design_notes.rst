@@ -83,24 +83,28 @@ MS_END barely tripped at sf, -40 C, 1.98 V
 
 oa cannot fall below the tail node of its pair, and the MS_END tail sits about 1.05 V below VDDA at this crossing
 (0.93 V). The inverter's 3/0.18 pfet_01v8 switched at 0.905 V there, so in a scratch static sweep the output never
-reached half of VDDA, and on the extracted detectors the trip bench read 23.6 mV of hysteresis and 3.0 ns of delay
-for MS_END (run ``build/x/base``, crossings configuration). The pull-up is now a pfet_01v8_lvt of 2/0.42, which
-switches 0.45 to 0.8 V below VDDA. A higher switching point leaves less room for the oa-side load before the trip,
-so the loads went from 2/0.5 to 3/0.5 (at 2 um they need 0.37 V of Vdsat at fs, 85 C), and the pull-up length
-stays at 0.42 um because 0.35 um put xlo 33 mV into triode at fs, 85 C, 1.62 V in a schematic run.
+reached half of VDDA, and the trip bench on the extracted detectors at this crossing read 23.6 mV of hysteresis and
+3.0 ns of delay for MS_END. The pull-up is now a pfet_01v8_lvt of 2/0.42, which switches 0.44 to 0.9 V below VDDA
+over the corners and at 1.08 V at this crossing.
+
+A higher switching point leaves less room for the oa-side load before the trip, so the loads went from 2/0.5 to
+3/0.5 (at 2 um they need 0.37 V of Vdsat at fs, 85 C). The pull-up length stays at 0.42 um because at 0.35 um a
+schematic trip run read -33 mV of MS_END headroom at fs, 85 C, 1.62 V. The lvt pull-up holds off the full supply in
+sleep and leaks there, so the sleep bench at ff reads 0.81 uA instead of 0.38 uA, against the 3 uA row.
 
 The detectors' hysteresis spread from 24 to 53 mV
 -------------------------------------------------
 
-Over the crossings the extracted detectors gave 23.6 to 52.9 mV of hysteresis against the 30 to 50 mV rows. Apart
-from the MS_END case above, the hysteresis switch was at fault. Its source sits near the inverter's switching
-point, which was only 0.67 V at sf, -40 C, 1.62 V, so the minimum pfet_01v8 barely conducted and cut the current of
-the hysteresis copy at slow, cold corners. The switch is now a pfet_01v8_lvt of 1/0.35. A scratch static sweep
-with the switch held on or off then gives 24.4 to 25.7 mV at -40 C, 29.5 to 30.6 mV at 27 C and 30.5 to 35.4 mV at
-85 C over the five process corners and 1.62 to 1.98 V, which is the pair's n kT/q ln 2 in weak inversion. The
-trip bench adds 8 to 14 mV to that, because oa must swing to the switching point while the 1 V/us ramp goes on,
-and the higher switching point shortens that swing at hot corners.
+At the crossings the trip bench on the extracted detectors gave 23.6 to 52.9 mV of hysteresis against the 30 to 50
+mV rows. Apart from the MS_END case above, the hysteresis switch was at fault. Its source sits near the inverter's
+switching point, which was only 0.67 V at sf, -40 C, 1.62 V, so the minimum pfet_01v8 barely conducted and cut the
+current of the hysteresis copy at slow, cold corners. The switch is now a pfet_01v8_lvt of 1/0.35. A scratch static
+sweep with the switch held on or off then gives 24.4 to 25.7 mV at -40 C, 29.5 to 30.6 mV at 27 C and 30.5 to 35.4
+mV at 85 C over the five process corners and 1.62 to 1.98 V, which is the pair's n kT/q ln 2 in weak inversion. The
+trip bench adds 6 to 15 mV to that, because oa must swing to the switching point while the 1 V/us ramp goes on. The
+higher switching point shortens that swing at hot corners.
 
-With these changes the extracted detectors give 33.1 to 49.7 mV over the eleven crossings (run ``build/x/final``)
-and 36.2 to 43.6 mV at tt, ss and ff. The MS_START tail at fs, 85 C is unchanged at -43.5 mV of headroom, because
-it is set by the bias.
+With these changes the extracted detectors gave 33.1 to 49.7 mV at the crossings, with MS_START at ss, 85 C, 1.98 V
+only 0.3 mV inside the upper row. The hysteresis copy was then narrowed from 3 to 2.8 um, which gives 32.1 to 48.4
+mV at the crossings and 35.2 to 42.5 mV at tt, ss and ff. The MS_START tail at fs, 85 C still reads -44 mV of
+headroom, because it is set by the bias.

@@ -75,6 +75,7 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
 # and 0.5 um clear of their neighbours, because oa's capacitance sets the detector delay.
 set rail_vgnd 0.25
 set w_load 3
+set w_copy 2.8
 set w_inv 2
 set l_inv 0.42
 set load_top [expr {13.18 + $w_load}]
@@ -131,8 +132,8 @@ via1 11.945 6.045
 # loads in one row with dummies (dummy, xld, xlo, xhm, dummy); xlo's drain sits over oa's strip
 set pmos_x {3.0 4.6 6.2 7.8 9.4}
 set pmos_names {xdp1 xld xlo xhm xdp2}
-foreach x $pmos_x name $pmos_names {
-  device $name sky130_fd_pr__pfet_01v8_lvt $x [expr {13.0 + $w_load / 2.0}] [list w $w_load l 0.5 nf 1 guard 0 topc 0 botc 1]
+foreach x $pmos_x name $pmos_names w [list $w_load $w_load $w_load $w_copy $w_load] {
+  device $name sky130_fd_pr__pfet_01v8_lvt $x [expr {13.0 + $w / 2.0}] [list w $w l 0.5 nf 1 guard 0 topc 0 botc 1]
 }
 # diffusion from 13.18 up, gate contacts centred at 12.86
 foreach i {0 4} {
@@ -141,9 +142,10 @@ foreach i {0 4} {
   strip [expr {$x - 0.395}] $load_top $rail_vdda
   strip [expr {$x + 0.395}] $load_top $rail_vdda
 }
-foreach i {1 2 3} {
+foreach i {1 2} {
   strip [expr {[lindex $pmos_x $i] - 0.395}] $load_top $rail_vdda
 }
+strip [expr {[lindex $pmos_x 3] - 0.395}] [expr {13.18 + $w_copy}] $rail_vdda
 rect m1 [expr {[lindex $pmos_x 1] - 0.23}] 12.745 [expr {[lindex $pmos_x 3] + 0.23}] 12.975
 set x [expr {[lindex $pmos_x 1] + 0.395}]
 rect m1 [expr {$x - 0.115}] 12.745 [expr {$x + 0.115}] 13.18

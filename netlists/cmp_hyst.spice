@@ -17,12 +17,13 @@ xld mir mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6
 xlo oa mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hysteresis
-* While out is low a third copy of the load doubles the pull-up on oa, so the rising trip needs
-* the pair split 2:1, about 35 to 45 mV above inn; the falling trip stays at inn.
-xhm hx mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* While out is low a third copy of the load nearly doubles the pull-up on oa, so the rising trip
+* needs the pair split about 1.9:1; the falling trip stays at inn. 2.8 um rather than 3 um
+* centres the extracted hysteresis over the crossings (32 to 48 mV against 30 to 50 mV).
+xhm hx mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * lvt 1/0.35 switch, driven by out. Its source sits near the inverter's switching point, which
-* is 0.7 V at sf, -40 C, 1.62 V; a minimum pfet_01v8 barely conducted there and cut the copy's
-* current, so the hysteresis followed the corner as well as kT/q.
+* was 0.67 V at sf, -40 C, 1.62 V with a pfet_01v8 inverter; a minimum pfet_01v8 switch barely
+* conducted there and cut the copy's current, so the hysteresis followed the corner as well as kT/q.
 xhs oa out hx VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
@@ -33,7 +34,7 @@ xpd1 mir en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 xpd2 oa en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverter
-* lvt 2/0.42 pfet: switches 0.45 to 0.8 V below VDDA. oa cannot fall below the MS_END tail
+* lvt 2/0.42 pfet: switches 0.44 to 0.9 V below VDDA. oa cannot fall below the MS_END tail
 * node, which sits about 1.05 V below VDDA at sf, -40 C, 1.98 V, where a 3/0.18 pfet_01v8
 * switched at 0.9 V and MS_END barely tripped. L = 0.42 rather than 0.35 keeps the switching
 * point low enough for xlo to stay saturated before the trip at fs, 85 C.
