@@ -105,6 +105,10 @@ trip bench adds 6 to 15 mV to that, because oa must swing to the switching point
 higher switching point shortens that swing at hot corners.
 
 With these changes the extracted detectors gave 33.1 to 49.7 mV at the crossings, with MS_START at ss, 85 C, 1.98 V
-only 0.3 mV inside the upper row. The hysteresis copy was then narrowed from 3 to 2.8 um, which gives 32.1 to 48.4
-mV at the crossings and 35.2 to 42.5 mV at tt, ss and ff. The MS_START tail at fs, 85 C still reads -44 mV of
-headroom, because it is set by the bias.
+only 0.3 mV inside the upper row. The hysteresis copy was then narrowed from 3 to 2.8 um, which gave 32.1 to 48.4
+mV at the crossings. That version made MS_START 0.07 ns slower at tt (2.23 ns against 2.15 ns), and the first 15
+seeds of a 20-seed wake at tt read up to 61 uA of M1 current at REF2 against the 50 uA row. The hysteresis switch
+went back to the minimum width (lvt 0.42/0.35), which takes 0.16 ns out of the MS_START delay at tt. The trip bench
+on the extracted detectors now gives 31.1 to 46.8 mV of hysteresis at the crossings and 33.8 to 41.1 mV at tt, ss
+and ff, with MS_START delays of 1.86 ns (ss), 2.06 ns (tt) and 2.26 ns (ff). The MS_START tail at fs, 85 C still
+reads -45 mV of headroom, because it is set by the bias.

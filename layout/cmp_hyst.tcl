@@ -155,7 +155,7 @@ via1 [expr {[lindex $pmos_x 3] + 0.395}] $y_phx
 
 # power-down pull-ups, hysteresis switch and inverter pull-up
 device xpd1 sky130_fd_pr__pfet_01v8 1.0 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
-device xhs sky130_fd_pr__pfet_01v8_lvt 11.4 13.5 {w 1 l 0.35 nf 1 guard 0 topc 0 botc 1}
+device xhs sky130_fd_pr__pfet_01v8_lvt 11.4 13.21 {w 0.42 l 0.35 nf 1 guard 0 topc 0 botc 1}
 device xpd2 sky130_fd_pr__pfet_01v8 12.7 13.21 {w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1}
 device xip sky130_fd_pr__pfet_01v8_lvt 14.3 [expr {13.0 + $w_inv / 2.0}] [list w $w_inv l $l_inv nf 1 guard 0 topc 0 botc 1]
 # diffusions start at 13.18, gate contacts centred at 12.86

@@ -19,12 +19,13 @@ xlo oa mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.
 * hysteresis
 * While out is low a third copy of the load nearly doubles the pull-up on oa, so the rising trip
 * needs the pair split about 1.9:1; the falling trip stays at inn. 2.8 um rather than 3 um
-* centres the extracted hysteresis over the crossings (32 to 48 mV against 30 to 50 mV).
+* centres the extracted hysteresis over the crossings (31 to 47 mV against 30 to 50 mV).
 xhm hx mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* lvt 1/0.35 switch, driven by out. Its source sits near the inverter's switching point, which
+* minimum lvt switch, driven by out. Its source sits near the inverter's switching point, which
 * was 0.67 V at sf, -40 C, 1.62 V with a pfet_01v8 inverter; a minimum pfet_01v8 switch barely
 * conducted there and cut the copy's current, so the hysteresis followed the corner as well as kT/q.
-xhs oa out hx VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um instead of 0.42 um added 0.16 ns to the MS_START delay at tt.
+xhs oa out hx VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down
 * minimum pull-ups: with en low both OTA nodes sit at VDDA, out is held low by the inverter and
