@@ -111,4 +111,6 @@ seeds of a 20-seed wake at tt read up to 61 uA of M1 current at REF2 against the
 went back to the minimum width (lvt 0.42/0.35), which takes 0.16 ns out of the MS_START delay at tt. The trip bench
 on the extracted detectors now gives 31.1 to 46.8 mV of hysteresis at the crossings and 33.8 to 41.1 mV at tt, ss
 and ff, with MS_START delays of 1.86 ns (ss), 2.06 ns (tt) and 2.26 ns (ff). The MS_START tail at fs, 85 C still
-reads -45 mV of headroom, because it is set by the bias.
+reads -45 mV of headroom, because it is set by the bias. The 20-seed wake at tt now reads 13.9 to 52.6 uA of M1
+current at REF2, so one seed still misses the 50 uA row, and the nominal tt figure is 32.6 uA against 34.4 uA
+before these changes.
