@@ -249,3 +249,40 @@ is now 3.04 ns, and M1 carries 30.6 uA at REF2 at fs, 85 C and 1.62 V, 10.7 uA a
 With the longer follower, the wakes at tt, ss and ff (runs as in the note above, which also cover ss, 85 C and
 ff, -40 C) still meet every wake row but m2_current_rise and m3_current_rise. M1's fall at ff, -40 C is 3.56 ns
 and its rise 3.15 ns, and m2_settle there is 2.58 ns.
+
+MS_END barely tripped at sf, -40 C, 1.98 V
+------------------------------------------
+
+oa cannot fall below the tail node of its pair, and the MS_END tail sits about 1.05 V below VDDA at this crossing
+(0.93 V). The inverter's 3/0.18 pfet_01v8 switched at 0.905 V there, so in a scratch static sweep the output never
+reached half of VDDA, and the trip bench on the extracted detectors at this crossing read 23.6 mV of hysteresis and
+3.0 ns of delay for MS_END. The pull-up is now a pfet_01v8_lvt of 2/0.42, which switches 0.44 to 0.9 V below VDDA
+over the corners and at 1.08 V at this crossing.
+
+A higher switching point leaves less room for the oa-side load before the trip, so the loads went from 2/0.5 to
+3/0.5 (at 2 um they need 0.37 V of Vdsat at fs, 85 C). The pull-up length stays at 0.42 um because at 0.35 um a
+schematic trip run read -33 mV of MS_END headroom at fs, 85 C, 1.62 V. The lvt pull-up holds off the full supply in
+sleep and leaks there, so the sleep bench at ff reads 0.81 uA instead of 0.38 uA, against the 3 uA row.
+
+The detectors' hysteresis spread from 24 to 53 mV
+-------------------------------------------------
+
+At the crossings the trip bench on the extracted detectors gave 23.6 to 52.9 mV of hysteresis against the 30 to 50
+mV rows. Apart from the MS_END case above, the hysteresis switch was at fault. Its source sits near the inverter's
+switching point, which was only 0.67 V at sf, -40 C, 1.62 V, so the minimum pfet_01v8 barely conducted and cut the
+current of the hysteresis copy at slow, cold corners. The switch is now a pfet_01v8_lvt of 1/0.35. A scratch static
+sweep with the switch held on or off then gives 24.4 to 25.7 mV at -40 C, 29.5 to 30.6 mV at 27 C and 30.5 to 35.4
+mV at 85 C over the five process corners and 1.62 to 1.98 V, which is the pair's n kT/q ln 2 in weak inversion. The
+trip bench adds 6 to 15 mV to that, because oa must swing to the switching point while the 1 V/us ramp goes on. The
+higher switching point shortens that swing at hot corners.
+
+With these changes the extracted detectors gave 33.1 to 49.7 mV at the crossings, with MS_START at ss, 85 C, 1.98 V
+only 0.3 mV inside the upper row. The hysteresis copy was then narrowed from 3 to 2.8 um, which gave 32.1 to 48.4
+mV at the crossings. That version made MS_START 0.07 ns slower at tt (2.23 ns against 2.15 ns), and the first 15
+seeds of a 20-seed wake at tt read up to 61 uA of M1 current at REF2 against the 50 uA row. The hysteresis switch
+went back to the minimum width (lvt 0.42/0.35), which takes 0.16 ns out of the MS_START delay at tt. The trip bench
+on the extracted detectors now gives 31.1 to 46.8 mV of hysteresis at the crossings and 33.8 to 41.1 mV at tt, ss
+and ff, with MS_START delays of 1.86 ns (ss), 2.06 ns (tt) and 2.26 ns (ff). The MS_START tail at fs, 85 C still
+reads -45 mV of headroom, because it is set by the bias. The 20-seed wake at tt now reads 13.9 to 52.6 uA of M1
+current at REF2, so one seed still misses the 50 uA row, and the nominal tt figure is 32.6 uA against 34.4 uA
+before these changes.
