@@ -186,8 +186,10 @@ end
 if start_ok*end_ok > 0
   let trip_gap_mv = ms_end_mv - ms_start_mv
   let hysteresis_mv = hysteresis_start_mv
+  let hysteresis_max_mv = hysteresis_end_mv
   if hysteresis_end_mv < hysteresis_mv
     let hysteresis_mv = hysteresis_end_mv
+    let hysteresis_max_mv = hysteresis_start_mv
   end
   let headroom_mv = headroom_start_mv
   if headroom_end_mv < headroom_mv
@@ -195,6 +197,7 @@ if start_ok*end_ok > 0
   end
   echo "trip_gap_mv = $&trip_gap_mv"
   echo "hysteresis_mv = $&hysteresis_mv"
+  echo "hysteresis_max_mv = $&hysteresis_max_mv"
   echo "headroom_mv = $&headroom_mv"
 end
 if delay_start_ok > 0

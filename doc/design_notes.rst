@@ -286,3 +286,19 @@ and ff, with MS_START delays of 1.86 ns (ss), 2.06 ns (tt) and 2.26 ns (ff). The
 reads -45 mV of headroom, because it is set by the bias. The 20-seed wake at tt now reads 13.9 to 52.6 uA of M1
 current at REF2, so one seed still misses the 50 uA row, and the nominal tt figure is 32.6 uA against 34.4 uA
 before these changes.
+
+The timers' poly resistor had no temperature coefficient in simulation
+-----------------------------------------------------------------------
+
+M1's time limit and the boost window first discharged through xhigh_po. The kit models that resistor's body as a
+function of its own voltages, and ngspice then drops the model card's temperature coefficient (about -2.5e-3 per
+kelvin): a scratch deck read 147.3 kohm at -40, 27 and 85 C alike. On silicon the limit at ss would have come about
+1.7 ns later than simulated. Both timers now use high_po (0.35 um wide, 54.5 um and 147 um for the same 55 and
+147 kohm at 27 C), whose coefficient ngspice keeps (+0.5e-3 per kelvin, 146 to 155 kohm from -40 to 85 C).
+
+The upper hysteresis bound read the smaller detector
+----------------------------------------------------
+
+The trip bench printed one hysteresis figure, the smaller of the two detectors, and both the lower and the upper
+bound read it. The larger one (up to 52.9 mV at fs, 85 C before the detector mends) could then never fail the
+50 mV bound. The bench now also prints hysteresis_max_mv, and hysteresis_high reads it.

@@ -100,7 +100,8 @@ xw6 d3 d2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd
 * after nl_on at ff, -40 C, with M2 still on its plateau
 xq1 wn nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xq2 wn nl_on wq VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq3 wq VGND VGND sky130_fd_pr__res_xhigh_po w=0.35 l=20
+* high_po rather than xhigh_po, whose temperature coefficient ngspice drops
+xq3 wq VGND VGND sky130_fd_pr__res_high_po w=0.35 l=147
 xqc VGND wn VGND VGND sky130_fd_pr__nfet_01v8 w=4.5 l=3.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * logic-size inverters squaring the slow edge
 xq4 wo_b wn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -9,8 +9,9 @@ xt1 tn arm VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=
 * The discharge runs through a poly resistor. A long nfet's current fell so far with temperature
 * that the limit came 10.8 ns after arm at ss, 85 C and 4.1 ns at ff, -40 C.
 xt2 tn arm tx VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 55 kohm
-xt3 tx VGND VGND sky130_fd_pr__res_xhigh_po w=0.35 l=7.5
+* about 55 kohm of high_po; xhigh_po would be shorter, but ngspice drops its temperature
+* coefficient, so its timing would not be what silicon gives
+xt3 tx VGND VGND sky130_fd_pr__res_high_po w=0.35 l=54.5
 * 3/3.5 of gate: late rises 6.6 ns after arm at tt, 9.8 ns at ss and 5.2 ns at ff
 xtc VGND tn VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=3.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * trip near the nfet threshold, whose higher value at ss offsets part of the resistor's high corner
