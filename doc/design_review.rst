@@ -179,19 +179,18 @@ that a later fix brought into the architecture (C4).
 Runs that exist
 ---------------
 
-The wake, drop, sleep, trip and sequencer benches exist and run in CI at tt, ss and ff, with 20 mismatch seeds of
-the wake bench at tt. Every figure is from the schematic, with junction areas and estimated wire loads. The layouts,
-the Verilog-A model, the sequencer's stock flow, the planted faults, the detector enable rows and the crossing runs
-of each block's shortest bench do not exist yet. The detector blocks alone were run at the crossings (sf at -40 C,
-fs and ss at 85 C, ff at -40 C and ff at 1.62 V, 85 C) in scratch decks, and their trip gap held there, with the
-least at 196 mV (sf, -40 C, 1.62 V). Those scratch runs are not part of the project.
+Every bench runs in CI at tt, ss and ff, with 20 mismatch seeds of the wake bench at tt and of the trip bench at
+ss. The header, cmp_hyst, ref_start and ref_end are drawn and simulated extracted (capacitance, with the header's
+bus resistance from its drawn geometry), and the drivers, bias and domain are schematics with junction areas and
+estimated wire loads. The drawn blocks also pass DRC and LVS in their own configurations (signoff/header.toml,
+signoff/detectors.toml). Each block's shortest bench was run at the crossings of the specification's ranges
+outside CI, and doc/crossings.rst keeps the result. The Verilog-A model and the sequencer's stock flow do not
+exist yet.
 
 Open budgets
 ------------
 
-Three budgets of the plan are missed on the schematic and stand as own rows in signoff/pending. M2 settles to 90%
-in 4.1 ns at ss against 4 ns, and its current rises in under 3 ns at ss and ff, because the boost and kick that
-pull M2's gate across its dead band move it by fixed amounts while the dead band itself moves with the pfet
-threshold. M3's current rises in about 1.5 ns, because in a wake it only closes the last 25 mV that M2 leaves in
-deep triode. M2 was also shortened to L = 0.25 um against the plan's 0.5 um, so that its gate needs a gentler
-boost (see doc/design_notes.rst).
+Two budgets of the plan are missed and stand as own rows in signoff/pending. M2's current rises in about 2 ns
+against 3 ns, because the kick that carries its gate across the dead band moves it by a share of VDDA while the
+dead band moves with the pfet threshold. M3's current rises in under 2 ns, because in a wake it only closes the
+last 15 to 25 mV that M2 leaves in deep triode. doc/design_notes.rst records the attempts at both.
