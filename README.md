@@ -32,40 +32,60 @@ Ground Bounce Noise" (ISLPED 2010), Section 3.
 
 ## Results
 
-Every figure below comes from one run of `make test` (the CI command, which runs `signoff run
-signoff/artrise.toml`) on 2026-12-24 at commit "M2 at L = 0.25 with a gentler boost; M1 pull-up lengthened for its
-turn-off at ss", on the schematic (junction areas and estimated wire loads, no layout extracted yet). Worst is the
-worst value over the corners tt (1.80 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C) where the row applies.
+Every figure below comes from one run of `.ci/run` (which calls `make test`, and so `signoff run` on each
+configuration) on a clean clone at commit c056b99 on 2026-12-24, with an empty HOME. It took 24 min 19 s on 8
+cores. In that run the header, cmp_hyst, ref_start and ref_end are simulated extracted from their layouts, and the
+drivers, bias and domain as schematics with junction areas and estimated wire loads, which is why signoff calls the
+rows of the whole circuit "met on the schematic". Worst is the worst value over tt (1.80 V, 27 C), ss (1.62 V,
+-40 C) and ff (1.98 V, 85 C) where the row applies.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| domain wakes, VVDD within 5%, PRBS correct | 1 | 1 | every corner | met |
-| VGND peak-to-peak during wake-up | at most 90 mV | 27.7 mV | ff | met |
-| VGND peak-to-peak, 20 mismatch seeds | at most 90 mV | 25.2 mV | tt | met |
-| VDDL peak-to-peak during wake-up | at most 150 mV | 33.7 mV | ff | met |
-| wake edge to ready, VVDD within 5% | at most 60 ns | 42.6 ns | ss | met |
-| VVDD dip during wake-up | at most 20 mV | 13.0 mV | ff | met |
-| header drop at 10 mA | at most 36 mV | 31.9 mV | ss | met |
-| sleep current from VDD | at most 3 uA | 0.30 uA | ff | met |
-| detector, reference and bias current during wake-up | at most 200 uA | 90.1 uA | tt | met |
-| MS_END above MS_START | at least 100 mV | 169.8 mV | ss | met |
-| VGND peak-to-peak, stretch | at most 50 mV | 27.7 mV | ff | met (stretch) |
-| sequencer testbench failures | 0 | 0 | RTL | met |
-| unknown outputs after reset (Icarus) | 0 | 0 | RTL | met |
-| model against extracted transistors | at most 25% | | | not built |
-| sequencer through the stock flow | no violation, no negative slack | | | not built |
+| Row | Limit | Worst | Where | Blocks | Status |
+|---|---|---|---|---|---|
+| domain wakes, VVDD within 5%, PRBS correct | 1 | 1 | every corner | header and detectors extracted | met |
+| VGND peak-to-peak during wake-up | at most 90 mV | 25.8 mV | ff | header and detectors extracted | met |
+| VGND peak-to-peak, 20 mismatch seeds | at most 90 mV | 21.2 mV | tt | header and detectors extracted | met |
+| VDDL peak-to-peak during wake-up | at most 150 mV | 30.9 mV | ff | header and detectors extracted | met |
+| wake edge to ready, VVDD within 5% | at most 60 ns | 46.6 ns | ss | header and detectors extracted | met |
+| VVDD dip during wake-up | at most 20 mV | 12.4 mV | ff | header and detectors extracted | met |
+| header drop at 10 mA | at most 36 mV | 28.0 mV | ss | header extracted, drawn bus resistance | met |
+| header drop, header alone (signoff/header.toml) | at most 36 mV | 28.0 mV | ss | extracted | SIGNOFF PASS |
+| sleep current from VDD | at most 3 uA | 0.81 uA | ff | header and detectors extracted | met |
+| detector, reference and bias current during wake-up (mean) | at most 200 uA | 118 uA | tt | header and detectors extracted | met |
+| MS_END above MS_START | at least 100 mV | 170.8 mV | ss | detectors extracted, bias schematic | met |
+| MS_END above MS_START, 20 mismatch seeds | at least 100 mV | 138.7 mV | ss | detectors extracted, bias schematic | met |
+| VGND peak-to-peak, stretch | at most 50 mV | 25.8 mV | ff | header and detectors extracted | met (stretch) |
+| sequencer testbench failures | 0 | 0 | RTL | | met |
+| unknown outputs after reset (Icarus) | 0 | 0 | RTL | | met |
+| model against extracted transistors | at most 25% | | | | not built |
+| sequencer through the stock flow | no violation, no negative slack | | | | not built |
 
-At typical every transistor row of the specification is met, and so is every one at ss and ff. The own rows of the
-project (mode changes, and the budgets of the design review) are in signoff/artrise.toml. Of those, the M1 current
-at REF2 is missed at ss (286 uA against 50 uA), M2's settling at ss (4.1 ns against 4 ns), the current rise of M2
-at ss and ff (2.9 and 2.4 ns) and of M3 at every corner (1.4 to 1.5 ns) against 3 ns. signoff/pending lists each
-with its reason, and doc/design_review.rst explains them. The CI run took 4 min 49 s on 8 cores.
+The bias_current row holds the mean VDDA current from the wake edge to ready. The wake bench also prints its
+largest 5 ns mean (bias_peak_ua), which is near 200 uA at ff for about 2 ns while the boost runs. Of the project's
+own rows, the M1 current at REF2 is 0.48 uA at worst (ss) and 6.7 uA over 20 seeds at tt against 50 uA, and M2
+settles in 3.44 ns at ss against 4 ns. The current rise of M2 (1.89 ns, ff) and of M3 (1.68 ns, ss) stays under the
+3 ns budget and is listed in signoff/pending with its reason. The drawn detectors with their references pass DRC,
+LVS and extraction in signoff/detectors.toml, and their trip_gap row stays open there as a 'tool:' row, because
+signoff fails every row while the bias, which that configuration keeps as a schematic, has no layout. The crossing
+runs (doc/crossings.rst) met every binding row and list what stays open at fs, 85 C.
 
 ![VVDD, VGND and VDDL during a wake at typical](doc/wake_tt.png)
 
-The plot comes from `make wake` (`signoff sim signoff/artrise.toml wake --corner tt`), on the schematic. VGND and
+The plot comes from `make wake` (`signoff sim signoff/artrise.toml wake --corner tt`), and was made on the schematic before the layouts and M1's time limit; it has not been remade since. VGND and
 VDDL are shown about their means. The spike near 23 ns is M2 turning on, and the steady ripple after the wake is the
 PRBS domain switching at 250 MHz.
+
+## Layout
+
+Each drawn block is one Magic script in layout/ that places the kit's device generators and wires them.
+
+| Block | Area | Matching and wells |
+|---|---|---|
+| header | 2162 um2 | M3 as five 25-finger arrays under interleaved VDDL and VVDD combs (metal2 to metal4), M2's 60 fingers with their gate bus, M1, guard rings on VDDL; the script prints the bus resistance (0.404 ohm a side at the high-resistance corner, down to the diffusion contacts) that the core netlist carries |
+| cmp_hyst | 271 um2 | input pair as a common centroid (inn, inp, inp, inn) with dummies at both ends; load, its copy and the hysteresis copy side by side with end dummies; every well tapped |
+| ref_end | 254 um2 | the lvt diode in its own p-well, tied to its source, inside a deep n-well on VDDA |
+| ref_start | 24 um2 | the pfet diode in a tapped n-well |
+
+![header](doc/header.png) ![cmp_hyst](doc/cmp_hyst.png) ![ref_end](doc/ref_end.png) ![ref_start](doc/ref_start.png)
 
 ## Benches
 
