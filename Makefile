@@ -21,9 +21,10 @@ build/artrise_cosim.vvp: $(RTL) | build
 # one Magic script a drawn block; Magic exits 0 on a failed script, so the cell file is checked
 layout: $(LAYOUTS)
 	@drawn=$$(sed -n 's/^header: bus VDDL high .* total \([0-9.]*\) ohm$$/\1/p' build/layout/header.log); \
-	for bus in "rbd VDDL vddl_hdr" "rbv vvdd_hdr VVDD"; do \
-	    grep -qx "$$bus $$drawn" netlists/artrise_core.spice || \
-	    { echo "layout: $$bus in netlists/artrise_core.spice is not the drawn $$drawn ohm"; exit 1; }; \
+	for bus in "netlists/artrise_core.spice:rbd VDDL vddl_hdr" "netlists/artrise_core.spice:rbv vvdd_hdr VVDD" \
+	           "benches/header_drop.sp:rbd vddl vddl_hdr" "benches/header_drop.sp:rbv vvdd_hdr vvdd"; do \
+	    grep -qx "$${bus#*:} $$drawn" $${bus%%:*} || \
+	    { echo "layout: $${bus#*:} in $${bus%%:*} is not the drawn $$drawn ohm"; exit 1; }; \
 	done
 
 build/layout/%.mag: layout/%.tcl | build

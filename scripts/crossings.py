@@ -61,11 +61,11 @@ def specs():
 
 def run(config, bench, corner):
     out = BUILD / bench / corner
-    temp = next(crossing[3] for crossing in CROSSINGS if crossing[0] == corner)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
                "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))] + BENCHES[bench][1]
     # rows that a configuration corner reaches with `at` would otherwise add runs at other temperatures
     if bench == "wake":
+        temp = next(crossing[3] for crossing in CROSSINGS if crossing[0] == corner)
         command += ["--at", f"temp={temp}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
