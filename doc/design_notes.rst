@@ -302,3 +302,32 @@ The upper hysteresis bound read the smaller detector
 The trip bench printed one hysteresis figure, the smaller of the two detectors, and both the lower and the upper
 bound read it. The larger one (up to 52.9 mV at fs, 85 C before the detector mends) could then never fail the
 50 mV bound. The bench now also prints hysteresis_max_mv, and hysteresis_high reads it.
+
+A threshold-tracking clamp could not replace M2's kick at ss
+-------------------------------------------------------------
+
+The third attempt at m2_current_rise replaced the 100 fF kick with a clamp meant to cross the dead band fast and
+stop where M2 starts to conduct at every corner. A 20/0.18 pfet pulled vbp_nl down into an nfet switch on nl_on,
+with its gate on vgc, the bottom of a stack of two diode-connected pfets from VDDA on a small mirror current. The
+clamp stops when vbp_nl sits one pfet Vsg above vgc, two below VDDA. At ss, 1.62 V and -40 C two Vsg come to about
+1.9 V, more than VDDA, so the stack never conducted, vgc sat near VGND and the clamp stopped vbp_nl at 0.8 to 0.9 V,
+where M2 at ss is still off. With the four boost copies M2's current rose in 1.70 ns at ss and 1.66 ns at tt, with
+m2_settle at 3.53 and 2.37 ns (scratch copies of the tree, ``signoff sim`` wake at ss and tt with every block
+else as on main). With the boost cut to two copies the rise at ss was 2.47 ns and m2_settle 4.78 ns, and with one
+copy 3.37 ns and 6.29 ns. A narrower stack on twice the current changed neither figure by more than 0.05 ns,
+because the stop is set by the missing headroom. A clamp that tracks M2's threshold needs a level shift of one Vsg
+below VDDA minus one more, which a 1.62 V supply cannot give at -40 C, and the rows m2_settle (4 ns) and
+m2_current_rise (3 ns) together leave a window of under 0.5 ns for the time from det_en to M2's 10% point. The clamp
+was not kept, and the row stays open with three recorded attempts.
+
+Halving M3's pull-down moved M3's takeover past ready
+-----------------------------------------------------
+
+The third attempt at m3_current_rise halved the M3 pull-down limiter (3/1 to 1.5/1), so that g3 crosses the takeover
+band at half the slew. The wake then read i3_rise_ns of 2.48 ns at tt, 2.74 ns at ss and 0.48 ns at ff (scratch copy
+of the tree, ``signoff sim`` wake at each corner, every other block as on main). M3 now takes over only after ready at
+tt and ss (its current stays under 10 uA until 3 ns after ready at tt), so the figure times the edge of the domain's
+own switching current through M3, whose peak (131 uA at tt, 172 uA at ss) is set by the domain. At ff the
+takeover falls just after ready and its 0.23 mA peak rises in under 0.5 ns. VGND and VDDL peak-to-peak did not move
+by more than 0.4 mV, and the VVDD dip fell from 6.0 to 3.1 mV at tt. The limiter stays at 3/1, because a takeover
+after ready hands the domain to M2 at its first clock edges, and the row stays open with three recorded attempts.
