@@ -70,3 +70,29 @@ build:
 
 clean:
 	rm -rf build
+
+# plain wakes at tt, ss and ff as CI runs the wake bench, outside CI
+# --at temp holds each run at its corner's temperature, since rows of signoff/artrise.toml at 85 C and -40 C
+# would add runs at those temperatures
+.PHONY: compare wake-corners
+WAKE_TEMP_tt := 27
+WAKE_TEMP_ss := -40
+WAKE_TEMP_ff := 85
+WAKE_RECORDS := build/w_tt/wake.dat build/w_ss/wake.dat build/w_ff/wake.dat
+
+build/w_%/wake.dat: build/artrise_cosim.vvp $(LAYOUTS) $(filter-out netlists/compare_%,$(wildcard netlists/*.spice)) \
+                    benches/wake.sp benches/lane.spice benches/supply.spice benches/header_replica.spice
+	signoff sim signoff/artrise.toml wake --corner $* --samples 0 --at t_sleep=1 --at t_reset=1 \
+	    --at vvdd_start=0 --at temp=$(WAKE_TEMP_$*) -j 1 --out build/w_$* || \
+	    echo "wake: signoff sim reported a missed row or a failed run at $* (see above)"
+	cp build/w_$*/spec/wake/$*_*/wake.dat $@
+
+# Artrise's rails and segment currents at the three corners
+wake-corners:
+	$(MAKE) -j 2 $(WAKE_RECORDS)
+	python3 scripts/wake_corners.py doc/wake_corners.png $(WAKE_RECORDS)
+
+# Artrise against an abrupt and a single-ramp header at the three corners, outside CI; writes doc/compare.rst
+compare:
+	$(MAKE) -j 2 $(WAKE_RECORDS)
+	python3 scripts/compare.py -j 2
