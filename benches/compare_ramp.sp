@@ -1,7 +1,7 @@
 Single-ramp reference header: M3's gate ramped by one weak inverter
 .include $ROOT/netlists/compare_ramp.spice
 .include $ROOT/benches/compare_lane.sp
-* width from the search of make compare, which passes its own steps with --at
+* the search in make compare found 0.948 um, and sets each of its own steps with --at
 .param ramp_width=0.948
 
 xdrv vddl vgnd wake g3 compare_ramp width={ramp_width}
