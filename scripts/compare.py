@@ -477,10 +477,11 @@ cells as for the wake bench.
 def print_figures():
     """Post script of the reference benches under signoff."""
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise WaveformError("SIGNOFF_DIR is not set, so there is no record to read")
         vdd = wake.supply_voltage(os.environ.get("SIGNOFF_VDD"))
-        values, notes = figures(folder / "wake.dat", vdd, reference=True)
-    except (KeyError, WaveformError) as error:
+        values, notes = figures(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "wake.dat", vdd, reference=True)
+    except WaveformError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
     for note in notes:
