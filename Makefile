@@ -43,10 +43,8 @@ fsm:
 	bash tb/run_fsm.sh
 
 # main job: one wake at typical, its figures and a plot of the rails
-wake: setup all
-	signoff sim signoff/artrise.toml wake --corner tt --samples 0 || \
-	    echo "wake: signoff sim reported a missed row or a failed run at tt (see above; signoff/pending lists the open rows)"
-	python3 -m measure.plot build/signoff/artrise.sim.wake/spec/wake/tt/wake.dat doc/wake_tt.png --vdd 1.8
+wake: setup all build/w_tt/wake.dat
+	python3 -m measure.plot build/w_tt/wake.dat doc/wake_tt.png --vdd 1.8
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: all
