@@ -302,3 +302,19 @@ The upper hysteresis bound read the smaller detector
 The trip bench printed one hysteresis figure, the smaller of the two detectors, and both the lower and the upper
 bound read it. The larger one (up to 52.9 mV at fs, 85 C before the detector mends) could then never fail the
 50 mV bound. The bench now also prints hysteresis_max_mv, and hysteresis_high reads it.
+
+The sequencer missed 250 MHz at the slow corner
+-----------------------------------------------
+
+The first sequencer counted each step in a 4-bit binary count. Through the stock flow (``bash flow/run.sh`` on that
+RTL with the committed flow files, a scratch run), it routed cleanly and met hold at both corners and setup at the
+fast one, but missed setup at the slow corner by 0.176 ns (ss Liberty at 1.60 V and -40 C, 5% derate). The worst
+path ran from the count through its compare and the next-state decode into arm's register, and at that corner a
+single or3b_1 took 1.07 ns and the register's clock-to-output 1.0 ns. The flow's repair could not close it. In
+scratch runs with the same clock and wake constraints, sizing free of the platform's cell footprints, a setup
+margin of 0.3 ns and synthesis against the slow Liberty all stayed between -0.17 and -0.24 ns.
+
+The count is now one-hot, with bit n set while n cycles remain. Every test of the count reads one bit and the
+decrement is a shift, so the compare and the borrow chain leave the path, at the cost of nine more registers. The
+sequencer does exactly what it did before: the self-checking testbench and the reset test pass unchanged
+(failures = 0, unknown_outputs = 0). The flow then meets setup at the slow corner by 0.163 ns (doc/flow.rst).

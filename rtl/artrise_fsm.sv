@@ -5,6 +5,8 @@
 // synchronised detector or on a cycle count that also raises timeout. Every
 // output is a flop loaded from the decode of the next state, and a sleep keeps
 // det_en for two more cycles so that the segments ramp off on a live bias.
+// The count is one-hot, because a binary count's compare and borrow chain
+// left no room for the next-state decode at 250 MHz at the slow corner.
 
 module artrise_fsm (
     input  logic clk,
@@ -21,10 +23,20 @@ module artrise_fsm (
 );
 
     // Step lengths in cycles, counted from entry
-    localparam logic [3:0] SLEEP_TAIL_CYCLES  = 4'd2;
-    localparam logic [3:0] PRE_BOOST_CYCLES   = 4'd10;
-    localparam logic [3:0] NOISE_LIMIT_CYCLES = 4'd12;
-    localparam logic [3:0] POST_BOOST_CYCLES  = 4'd2;
+    localparam int SLEEP_TAIL_CYCLES  = 2;
+    localparam int PRE_BOOST_CYCLES   = 10;
+    localparam int NOISE_LIMIT_CYCLES = 12;
+    localparam int POST_BOOST_CYCLES  = 2;
+    localparam int LONGEST_STEP       = 12;
+
+    // One-hot count, bit n set while n cycles remain
+    typedef logic [LONGEST_STEP:0] count_t;
+
+    localparam count_t COUNT_DONE        = count_t'(1);
+    localparam count_t SLEEP_TAIL_COUNT  = count_t'(1) << SLEEP_TAIL_CYCLES;
+    localparam count_t PRE_BOOST_COUNT   = count_t'(1) << PRE_BOOST_CYCLES;
+    localparam count_t NOISE_LIMIT_COUNT = count_t'(1) << NOISE_LIMIT_CYCLES;
+    localparam count_t POST_BOOST_COUNT  = count_t'(1) << POST_BOOST_CYCLES;
 
     typedef enum logic [2:0] {
         SLEEP       = 3'd0,
@@ -35,7 +47,7 @@ module artrise_fsm (
     } state_t;
 
     state_t     state, state_next;
-    logic [3:0] remaining, remaining_next;
+    count_t     remaining, remaining_next;
     logic       timeout_next;
     logic       reset_n;
     logic [1:0] reset_sync;
@@ -71,16 +83,16 @@ module artrise_fsm (
     // Next state
     always_comb begin
         state_next     = state;
-        remaining_next = (remaining == 4'd0) ? 4'd0 : remaining - 4'd1;
+        remaining_next = remaining[0] ? COUNT_DONE : remaining >> 1;
         timeout_next   = timeout;
 
         case (state)
             SLEEP: begin
                 // The tail ignores wake until it has run out, so det_en stays
                 // high straight into PRE_BOOST when wake is already back.
-                if (remaining <= 4'd1 && wake) begin
+                if ((remaining[0] || remaining[1]) && wake) begin
                     state_next     = PRE_BOOST;
-                    remaining_next = PRE_BOOST_CYCLES;
+                    remaining_next = PRE_BOOST_COUNT;
                     timeout_next   = 1'b0;
                 end
             end
@@ -88,12 +100,12 @@ module artrise_fsm (
             PRE_BOOST: begin
                 if (!wake) begin
                     state_next     = SLEEP;
-                    remaining_next = SLEEP_TAIL_CYCLES;
-                end else if (remaining == PRE_BOOST_CYCLES) begin
+                    remaining_next = SLEEP_TAIL_COUNT;
+                end else if (remaining[PRE_BOOST_CYCLES]) begin
                     state_next = PRE_BOOST;
-                end else if (start_seen || end_seen || remaining == 4'd1) begin
+                end else if (start_seen || end_seen || remaining[1]) begin
                     state_next     = NOISE_LIMIT;
-                    remaining_next = NOISE_LIMIT_CYCLES;
+                    remaining_next = NOISE_LIMIT_COUNT;
                     timeout_next   = !(start_seen || end_seen);
                 end
             end
@@ -101,10 +113,10 @@ module artrise_fsm (
             NOISE_LIMIT: begin
                 if (!wake) begin
                     state_next     = SLEEP;
-                    remaining_next = SLEEP_TAIL_CYCLES;
-                end else if (end_seen || remaining == 4'd1) begin
+                    remaining_next = SLEEP_TAIL_COUNT;
+                end else if (end_seen || remaining[1]) begin
                     state_next     = POST_BOOST;
-                    remaining_next = POST_BOOST_CYCLES;
+                    remaining_next = POST_BOOST_COUNT;
                     timeout_next   = timeout || !end_seen;
                 end
             end
@@ -112,23 +124,23 @@ module artrise_fsm (
             POST_BOOST: begin
                 if (!wake) begin
                     state_next     = SLEEP;
-                    remaining_next = SLEEP_TAIL_CYCLES;
-                end else if (remaining == 4'd1) begin
+                    remaining_next = SLEEP_TAIL_COUNT;
+                end else if (remaining[1]) begin
                     state_next     = ACTIVE;
-                    remaining_next = 4'd0;
+                    remaining_next = COUNT_DONE;
                 end
             end
 
             ACTIVE: begin
                 if (!wake) begin
                     state_next     = SLEEP;
-                    remaining_next = SLEEP_TAIL_CYCLES;
+                    remaining_next = SLEEP_TAIL_COUNT;
                 end
             end
 
             default: begin
                 state_next     = SLEEP;
-                remaining_next = 4'd0;
+                remaining_next = COUNT_DONE;
             end
         endcase
     end
@@ -137,7 +149,7 @@ module artrise_fsm (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state     <= SLEEP;
-            remaining <= 4'd0;
+            remaining <= COUNT_DONE;
             det_en    <= 1'b0;
             nl_on     <= 1'b0;
             arm       <= 1'b0;
@@ -149,14 +161,14 @@ module artrise_fsm (
             remaining <= remaining_next;
             timeout   <= timeout_next;
 
-            det_en  <= (state_next == SLEEP && remaining_next != 4'd0)
+            det_en  <= (state_next == SLEEP && !remaining_next[0])
                     || state_next == PRE_BOOST
                     || state_next == NOISE_LIMIT
                     || state_next == POST_BOOST;
             nl_on   <= state_next == PRE_BOOST
                     || state_next == NOISE_LIMIT
                     || state_next == POST_BOOST;
-            arm     <= state_next == PRE_BOOST && remaining_next != PRE_BOOST_CYCLES;
+            arm     <= state_next == PRE_BOOST && !remaining_next[PRE_BOOST_CYCLES];
             post_on <= state_next == POST_BOOST || state_next == ACTIVE;
             ready   <= state_next == ACTIVE;
         end
