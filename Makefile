@@ -70,3 +70,8 @@ build:
 
 clean:
 	rm -rf build
+
+# the sequencer through the stock OpenROAD flow into build/flow, then its slack at slow and fast
+.PHONY: flow
+flow:
+	bash flow/run.sh
