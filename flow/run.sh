@@ -15,7 +15,9 @@ fail() {
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "no stock flow at FLOW_HOME='${FLOW_HOME:-}'"
 
-# Flow, from synthesis to the final report
+# Flow, from synthesis to the final report. Yosys's abc hangs where TERM is
+# unset and TMPDIR is long, as it can be in CI, so its temporary files go to /tmp.
+export TMPDIR=/tmp
 mkdir -p "$work"
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 flow_make() {
