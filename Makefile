@@ -94,3 +94,8 @@ wake-corners:
 compare:
 	$(MAKE) -j 2 $(WAKE_RECORDS)
 	python3 scripts/compare.py -j 2
+
+# the sequencer through the stock OpenROAD flow into build/flow, then its slack at slow and fast
+.PHONY: flow
+flow:
+	bash flow/run.sh
