@@ -5,11 +5,21 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 
-.PHONY: all setup cosim layout png fsm wake crossings pytest signoff test clean
+.PHONY: all setup cosim layout png fsm wake crossings pytest signoff test clean va sweeps
 
-all: cosim layout
+all: cosim layout va
 
 cosim: build/artrise_cosim.vvp
+
+# Verilog-A parts of the model, one OSDI library each
+OPENVAF ?= openvaf
+VA := $(patsubst va/%.va,build/va/%.osdi,$(wildcard va/*.va))
+
+va: $(VA)
+
+build/va/%.osdi: va/%.va | build
+	mkdir -p build/va
+	$(OPENVAF) $< -o $@
 
 # Python packages that measure/ and the tests import
 setup:
@@ -51,6 +61,10 @@ wake: setup all
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: all
 	python3 scripts/crossings.py -j $(or $(JOBS),2)
+
+# model records against supply, temperature, neighbour, package and decoupling; writes doc/sweeps.rst
+sweeps: all
+	python3 -m model.sweeps -j $(or $(JOBS),2)
 
 pytest:
 	python3 -m pytest -q tests

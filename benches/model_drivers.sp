@@ -1,0 +1,48 @@
+Artrise model fit: gate ramps of M1, M2 and M3 into the header, from the sequencer's pins
+.include $ROOT/netlists/artrise_sense.spice
+.include $ROOT/netlists/artrise_core.spice
+
+vdl vddl 0 {vdd}
+vrs rsup 0 {vdd}
+irs rsup iref 10u
+rrs rsup iref 10meg
+crs iref 0 1p
+
+* sequencer pins through 50 ohm with 100 ps edges and the pin buffers
+* det_en and nl_on at 5 ns; arm 9 to 30 ns, ended by the time limit; arm again at 40 ns, ended by
+* MS_START when VVDD steps up at 43 ns; post_on 65 to 100 ns; nl_on falls at 95 ns, det_en at 110 ns
+vdn dns 0 pwl(0 0 5n 0 5.1n {vdd} 110n {vdd} 110.1n 0)
+vnl nls 0 pwl(0 0 5n 0 5.1n {vdd} 95n {vdd} 95.1n 0)
+var ars 0 pwl(0 0 9n 0 9.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 55n {vdd} 55.1n 0)
+vpo pos 0 pwl(0 0 65n 0 65.1n {vdd} 100n {vdd} 100.1n 0)
+rdn dns s_det 50
+rnl nls s_nl 50
+rar ars s_arm 50
+rpo pos s_post 50
+xb1 s_det 0 0 vddl vddl det_en sky130_fd_sc_hd__buf_1
+xb2 s_nl 0 0 vddl vddl nl_on sky130_fd_sc_hd__buf_1
+xb3 s_arm 0 0 vddl vddl arm sky130_fd_sc_hd__buf_1
+xb4 s_post 0 0 vddl vddl post_on sky130_fd_sc_hd__buf_1
+xb6 ms_start 0 0 vddl vddl ms_start_q sky130_fd_sc_hd__buf_1
+xb7 ms_end 0 0 vddl vddl ms_end_q sky130_fd_sc_hd__buf_1
+
+* VVDD held below REF1 for the time limit, between the trip points for MS_START, and near VDD
+* for M3
+vvs vvs 0 pwl(0 0.3 43n 0.3 43.1n {vdd-0.45} 60n {vdd-0.45} 60.1n {vdd-0.05})
+rvs vvs vvdd 1
+cvs vvdd 0 20p
+
+* VDDA through an ammeter, for the bias current with M2's gate on vbp_nl
+vda vddl vdda 0
+xcore vddl vdda 0 vvdd iref det_en nl_on arm post_on ms_start ms_end artrise_core
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save s_det s_nl s_arm s_post ms_start xcore.g1 xcore.vbp_nl xcore.g3 det_en vda#branch
+tran 20p 125n
+let i_vdda = vda#branch
+wrdata drivers.dat v(s_det) v(s_nl) v(s_arm) v(s_post) v(ms_start) v(xcore.g1) v(xcore.vbp_nl) v(xcore.g3) v(det_en) i_vdda
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Verilog-A model of Artrise: block fits, model runs and their comparison with the transistors."""

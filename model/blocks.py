@@ -1,0 +1,223 @@
+"""Block simulations through the corner's netlists and the parameters fitted to them."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import fit, spice
+from model.fit import FitError
+
+BENCHES = spice.ROOT / "benches"
+CLOCK_PERIOD = 4e-9
+
+
+def header_widths(netlist=spice.ROOT / "netlists" / "header.spice"):
+    """Total width of each segment as the header netlist draws it."""
+    totals = {}
+    for line in Path(netlist).read_text().splitlines():
+        match = re.match(r"xm(\d)\w*\s.*\bw=([\d.]+)", line, re.IGNORECASE)
+        if match:
+            key = f"m{match.group(1)}"
+            totals[key] = totals.get(key, 0.0) + float(match.group(2))
+    if set(totals) != {"m1", "m2", "m3"}:
+        raise FitError(f"{netlist}: segments {sorted(totals)}, expected m1, m2 and m3")
+    return totals
+
+
+def bus_resistance(core=spice.ROOT / "netlists" / "artrise_core.spice"):
+    """The header buses' resistance that the core netlist carries from the drawn layout."""
+    values = {}
+    for line in Path(core).read_text().splitlines():
+        match = re.match(r"(rbd|rbv)\s+\S+\s+\S+\s+([\d.eE+-]+)\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if set(values) != {"rbd", "rbv"} or values["rbd"] != values["rbv"]:
+        raise FitError(f"{core}: bus resistors {values}, expected rbd and rbv of one value")
+    return values["rbd"]
+
+
+def simulate(corner, deck, outputs, name):
+    text = spice.compose(BENCHES / deck, [corner.header, corner.netlist])
+    return spice.run(text, corner.folder / "blocks", name, outputs)
+
+
+def header(corner):
+    """Segment laws and gate capacitance of the extracted header."""
+    names = [f"header_{segment}.dat" for segment in ("m1", "m2", "m3")] + ["header_gates.dat"]
+    paths = simulate(corner, "model_header.sp", names, "header")
+    widths = header_widths()
+    segments = {}
+    gates = fit.load(paths[3], ["v(g1)", "v(g2)", "v(g3)", "ig1", "ig2", "ig3"])
+    for index, segment in enumerate(("m1", "m2", "m3")):
+        data = fit.load(paths[index], ["v(vvdd)", "id"])
+        vsg = corner.vdd - data[:, 0]
+        vsd = corner.vdd - data[:, 1]
+        law, error = fit.fit_segment(vsg, vsd, data[:, 2], widths[segment])
+        law["w"] = widths[segment]
+        law["cg"] = fit.gate_capacitance(gates[:, 0], gates[:, 1 + index], gates[:, 4 + index],
+                                         widths[segment])
+        law["error"] = error
+        segments[segment] = law
+    return segments
+
+
+def sense(corner):
+    """Trip points, delays and hysteresis of both detectors, and the reference diode's voltage."""
+    path, = simulate(corner, "model_sense.sp", ["sense.dat"], "sense")
+    data = fit.load(path, ["v(vvdd)", "v(ms_start)", "v(ms_end)", "v(vbp_nl)", "v(iref)", "v(det_en)"])
+    t, vvdd = data[:, 0], data[:, 1]
+    enable = edge(t, data[:, 6], corner.vdd / 2, 1, 0)
+    enabled = t > enable + 10e-9
+    start = fit.fit_detector(t[enabled], vvdd[enabled], data[enabled, 2], corner.vdd)
+    end = fit.fit_detector(t[enabled], vvdd[enabled], data[enabled, 3], corner.vdd)
+    settled = (t > enable + 10e-9) & (t < enable + 15e-9)
+    return {
+        "start": start,
+        "end": end,
+        "iref_volts": float(np.mean(data[settled, 5])),
+    }
+
+
+def bias_current(t, current, enable):
+    """Settled current, boost window and start pulse of the VDDA current after the enables rise."""
+    late = t > t[-1] - 0.25 * (t[-1] - enable)
+    idd = float(np.mean(current[late]))
+    after = t > enable + 2e-9
+    plateau_level = float(np.median(current[after & (t < enable + 6e-9)]))
+    if plateau_level - idd < 5e-6:
+        raise FitError("no boost window in the VDDA current")
+    # the package rings the current, so the window's close is read on a 1 ns running mean
+    step = float(np.median(np.diff(t)))
+    width = max(int(1e-9 / step), 1)
+    smooth = np.convolve(current, np.ones(width) / width, mode="same")
+    closed = t[after & (smooth < (idd + plateau_level) / 2)]
+    if closed.size == 0:
+        raise FitError("the boost window never closes")
+    window = float(closed[0]) - enable
+    iboost = float(np.mean(current[after & (t < closed[0] - 1e-9)])) - idd
+    early = (t >= enable) & (t < enable + 2e-9)
+    qstart, tstart = fit.fit_pulse(t[early] - enable, current[early] - idd - iboost)
+    return {"idd": idd, "iboost": iboost, "window": window, "qstart": qstart, "tstart": tstart}
+
+
+def edge(t, y, level, direction, after):
+    times, directions = fit.crossings(t, y, level)
+    chosen = times[(directions == direction) & (times > after)]
+    if chosen.size == 0:
+        raise FitError(f"no {'rising' if direction > 0 else 'falling'} edge after {after:.3g} s")
+    return float(chosen[0])
+
+
+def drivers(corner, segments):
+    """Gate ramps of the three segments into the header, the start latch timing and the bias current."""
+    path, = simulate(corner, "model_drivers.sp", ["drivers.dat"], "drivers")
+    columns = ["v(s_det)", "v(s_nl)", "v(s_arm)", "v(s_post)", "v(ms_start)",
+               "v(xcore.g1)", "v(xcore.vbp_nl)", "v(xcore.g3)", "v(det_en)", "i_vdda"]
+    data = fit.load(path, columns)
+    t = data[:, 0]
+    pins = {name: data[:, 1 + k] for k, name in enumerate(("det", "nl", "arm", "post", "ms_start"))}
+    g1, g2, g3 = data[:, 6], data[:, 7], data[:, 8]
+    vdd = corner.vdd
+    half = vdd / 2
+    bands = {key: vdd - segments[key]["vth"] for key in segments}
+
+    arm_first = edge(t, pins["arm"], half, 1, 0)
+    arm_first_off = edge(t, pins["arm"], half, -1, arm_first)
+    arm_second = edge(t, pins["arm"], half, 1, arm_first_off)
+    start_edge = edge(t, pins["ms_start"], half, 1, arm_second)
+    nl_on = edge(t, pins["nl"], half, 1, 0)
+    nl_off = edge(t, pins["nl"], half, -1, nl_on)
+    post_on = edge(t, pins["post"], half, 1, 0)
+    post_off = edge(t, pins["post"], half, -1, post_on)
+
+    # M1: on with arm, off at the time limit, and off again by MS_START
+    low = (t > arm_first) & (t < arm_first_off)
+    g1_turn = float(t[low][np.argmin(g1[low])])
+    g1_on, error_on = fit.fit_ramp(t, g1, arm_first, g1_turn, 0.0, bands["m1"])
+    g1_off, error_off = fit.fit_ramp(t, g1, g1_turn, arm_first_off, vdd, bands["m1"])
+    second = (t > start_edge)
+    moved = t[second][np.nonzero(g1[second] > np.interp(start_edge, t, g1) + 0.01)[0]]
+    if moved.size == 0:
+        raise FitError("M1's gate never rises after MS_START")
+    latch_delay = max(float(moved[0]) - start_edge - g1_on["lag"], 1e-11)
+    limit = g1_turn - arm_first - latch_delay - g1_on["lag"]
+    if limit <= 0:
+        raise FitError(f"M1 time limit {limit:.3g} s is not positive")
+
+    # M2: towards vbp_nl with the boost, back to VDDA on the park
+    settled = (t > nl_on + 10e-9) & (t < arm_first_off)
+    g2_level = float(np.mean(g2[settled]))
+    g2_on, error2_on = fit.fit_ramp(t, g2, nl_on, arm_first_off, g2_level, bands["m2"])
+    g2_off, error2_off = fit.fit_ramp(t, g2, nl_off, t[-1], vdd, bands["m2"])
+
+    # M3: on with post_on, off after it
+    g3_on, error3_on = fit.fit_ramp(t, g3, post_on, post_off, 0.0, bands["m3"])
+    g3_off, error3_off = fit.fit_ramp(t, g3, post_off, t[-1], vdd, bands["m3"])
+
+    # bias current, with M2's gate on vbp_nl, up to the fall of nl_on
+    enable = edge(t, data[:, 9], half, 1, 0)
+    before = t < nl_off
+    bias = bias_current(t[before], data[before, 10], enable)
+
+    return {
+        "bias": bias,
+        "latch": {"limit": limit, "delay": latch_delay},
+        "g1": {"on": g1_on, "off": g1_off, "von": vdd, "vband": segments["m1"]["vth"],
+               "error": max(error_on, error_off)},
+        "g2": {"on": g2_on, "off": g2_off, "von": vdd - g2_level, "vband": segments["m2"]["vth"],
+               "error": max(error2_on, error2_off)},
+        "g3": {"on": g3_on, "off": g3_off, "von": vdd, "vband": segments["m3"]["vth"],
+               "error": max(error3_on, error3_off)},
+    }
+
+
+def domain(corner):
+    """Capacitance, leakage, window current and clocked charge of the gated domain."""
+    path, = simulate(corner, "model_domain.sp", ["domain.dat"], "domain")
+    data = fit.load(path, ["v(vvdd)", "v(clk)", "v(ready)", "i_dom", "i_clk"])
+    t, v, clk, ready, current, clock_current = data.T
+    vdd = corner.vdd
+
+    # clock periods, each a point of the ramps or of the held rail
+    rising, directions = fit.crossings(t, clk, vdd / 2)
+    starts = rising[directions == 1]
+    if starts.size < 10:
+        raise FitError("domain record has fewer than 10 clock periods")
+    period = float(np.median(np.diff(starts)))
+    released = edge(t, ready, vdd / 2, 1, 0)
+    points = []
+    for begin in starts[:-1]:
+        window = (t >= begin) & (t < begin + period)
+        span = float(v[window][-1] - v[window][0])
+        charge = np.trapezoid(current[window], t[window])
+        points.append((begin, float(np.mean(v[window])), span / period, charge / period))
+    points = np.array(points)
+    ramping = points[:, 2] > 0.02e9
+    held = (np.abs(points[:, 2]) < 1e6) & (points[:, 1] > 0.95 * vdd)
+    idle = held & (points[:, 0] + period < released)
+    running = held & (points[:, 0] > released + period)
+    if ramping.sum() < 6 or idle.sum() < 2 or running.sum() < 4:
+        raise FitError("domain record lacks ramps, idle periods or running periods")
+
+    rail = np.concatenate([points[ramping, 1], points[idle, 1]])
+    rate = np.concatenate([points[ramping, 2], np.zeros(idle.sum())])
+    mean_current = np.concatenate([points[ramping, 3], points[idle, 3]])
+    c0, c1, static = fit.fit_domain_charge(rail, rate, mean_current)
+
+    def clock_share(rail_level, vclk):
+        passes = 0.5 * (1 + np.tanh((rail_level - vclk) / 0.05))
+        return passes * (rail_level / vdd) * 2 / period
+
+    static_fit, static_error = fit.fit_domain_static(rail, static, clock_share)
+    run_current = float(np.mean(points[running, 3]))
+    idle_current = float(np.mean(points[idle, 3]))
+    qrun = max(run_current - idle_current, 0.0) * period / 2
+
+    # clock input charge per rising edge
+    charges = [np.trapezoid(clock_current[(t >= s - 0.2e-9) & (t < s + period / 2 - 0.2e-9)],
+                            t[(t >= s - 0.2e-9) & (t < s + period / 2 - 0.2e-9)]) for s in starts[1:-1]]
+    cin = float(np.median(charges)) / vdd
+    return dict(c0=c0, c1=c1, qrun=qrun, cin=max(cin, 0.0), vnom=vdd, period=period,
+                run_current=run_current, idle_current=idle_current, static_error=static_error,
+                **static_fit)
