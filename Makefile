@@ -62,8 +62,10 @@ wake: setup all
 crossings: all
 	python3 scripts/crossings.py -j $(or $(JOBS),2)
 
-# model records against supply, temperature, neighbour, package and decoupling; writes doc/sweeps.rst
+# model records against supply, temperature, neighbour, package and decoupling; writes doc/sweeps.rst.
+# The model bench at tt first leaves the corner's netlists, which the sweeps fit on.
 sweeps: all
+	signoff sim signoff/artrise.toml model --corner tt -j 1
 	python3 -m model.sweeps -j $(or $(JOBS),2)
 
 pytest:

@@ -48,15 +48,23 @@ def header(corner):
     paths = simulate(corner, "model_header.sp", names, "header")
     widths = header_widths()
     segments = {}
-    gates = fit.load(paths[3], ["v(g1)", "v(g2)", "v(g3)", "ig1", "ig2", "ig3"])
+    gates = fit.load(paths[3], ["v(g1)", "v(g2)", "v(g3)", "ig1", "ig2", "ig3", "isource"])
+    t = gates[:, 0]
     for index, segment in enumerate(("m1", "m2", "m3")):
         data = fit.load(paths[index], ["v(vvdd)", "id"])
         vsg = corner.vdd - data[:, 0]
         vsd = corner.vdd - data[:, 1]
         law, error = fit.fit_segment(vsg, vsd, data[:, 2], widths[segment])
         law["w"] = widths[segment]
-        law["cg"] = fit.gate_capacitance(gates[:, 0], gates[:, 1 + index], gates[:, 4 + index],
-                                         widths[segment])
+        gate, gate_current = gates[:, 1 + index], gates[:, 4 + index]
+        law["cg"] = fit.gate_capacitance(t, gate, gate_current, widths[segment])
+
+        # source side of the gate charge: the source current less the channel's DC current at
+        # VVDD = 0 (the sweep's full drain voltage) for the gate voltage of the moment
+        full = np.isclose(data[:, 1], 0.0)
+        order = np.argsort(data[full, 0])
+        channel = np.interp(gate, data[full, 0][order], data[full, 2][order])
+        law["share"] = fit.source_share(t, gate, gate_current, gates[:, 7] - channel)
         law["error"] = error
         segments[segment] = law
     return segments
@@ -96,9 +104,14 @@ def bias_current(t, current, enable):
         raise FitError("the boost window never closes")
     window = float(closed[0]) - enable
     iboost = float(np.mean(current[after & (t < closed[0] - 1e-9)])) - idd
-    early = (t >= enable) & (t < enable + 2e-9)
-    qstart, tstart = fit.fit_pulse(t[early] - enable, current[early] - idd - iboost)
-    return {"idd": idd, "iboost": iboost, "window": window, "qstart": qstart, "tstart": tstart}
+    # the pulse starts where its excess first passes a fifth of its peak
+    early = (t >= enable) & (t < enable + 3e-9)
+    excess = current[early] - idd - iboost
+    begun = t[early][np.nonzero(excess > 0.2 * excess.max())[0][0]]
+    delay = max(float(begun) - enable, 1e-11)
+    pulse = (t >= begun) & (t < begun + 2e-9)
+    qstart, tstart = fit.fit_pulse(t[pulse] - begun, current[pulse] - idd - iboost)
+    return {"delay": delay, "idd": idd, "iboost": iboost, "window": window, "qstart": qstart, "tstart": tstart}
 
 
 def edge(t, y, level, direction, after):
@@ -218,6 +231,16 @@ def domain(corner):
     charges = [np.trapezoid(clock_current[(t >= s - 0.2e-9) & (t < s + period / 2 - 0.2e-9)],
                             t[(t >= s - 0.2e-9) & (t < s + period / 2 - 0.2e-9)]) for s in starts[1:-1]]
     cin = float(np.median(charges)) / vdd
-    return dict(c0=c0, c1=c1, qrun=qrun, cin=max(cin, 0.0), vnom=vdd, period=period,
+
+    # clock edge at the domain's pin, 10% to 90% over 2.2 time constants
+    low = fit.crossings(t, clk, 0.1 * vdd)
+    high = fit.crossings(t, clk, 0.9 * vdd)
+    first_low = low[0][low[1] == 1]
+    first_high = high[0][high[1] == 1]
+    count = min(first_low.size, first_high.size)
+    if count < 2:
+        raise FitError("domain record has no clean clock edges")
+    tedge = float(np.median(first_high[:count] - first_low[:count])) / 2.2
+    return dict(c0=c0, c1=c1, qrun=qrun, cin=max(cin, 0.0), tedge=tedge, vnom=vdd, period=period,
                 run_current=run_current, idle_current=idle_current, static_error=static_error,
                 **static_fit)

@@ -27,7 +27,7 @@ def cards(parameters, vdd):
     for index, key in enumerate(("m1", "m2", "m3"), start=1):
         law = segments[key]
         lines.append(card(f"model_{key}", "segment",
-                          {"width": law["w"], **{name: law[name] for name in ("vth", "kp", "alpha", "kv", "lambda", "nvt", "cg")}}))
+                          {"width": law["w"], **{name: law[name] for name in ("vth", "kp", "alpha", "kv", "lambda", "nvt", "cg", "share")}}))
     lines.append(card("model_latch", "start_latch", drivers["latch"]))
     for key in ("g1", "g2", "g3"):
         lines.append(ramp_card(f"model_{key}", drivers[key]))
@@ -41,6 +41,6 @@ def cards(parameters, vdd):
     lines.append(card("model_bias", "bias_load", drivers["bias"]))
     lines.append(card("model_domain", "domain_load", {
         name: domain[name] for name in ("c0", "c1", "gleak", "imeta", "vmeta", "wmeta", "qidle", "qrun",
-                                        "vnom", "vclk", "cin")}))
+                                        "vnom", "vclk", "cin", "tedge")}))
     lines.append(f".param rbus={number(parameters['rbus'])} riref={number(sense['iref_volts'] / 10e-6)}")
     return "\n".join(lines) + "\n"

@@ -115,6 +115,20 @@ def gate_capacitance(t, vgate, igate, width):
     return abs(charge) / (swing * width)
 
 
+def source_share(t, vgate, igate, isource):
+    """Part of the gate charge of one full gate fall that returns through the source."""
+    t, vgate, igate, isource = (np.asarray(a, float) for a in (t, vgate, igate, isource))
+    falling = np.nonzero(np.diff(vgate) < -1e-6)[0]
+    if falling.size == 0:
+        raise FitError("gate never falls")
+    window = slice(falling[0], falling[-1] + 2)
+    gate_charge = np.trapezoid(igate[window], t[window])
+    source_charge = np.trapezoid(isource[window], t[window])
+    if gate_charge == 0:
+        raise FitError("gate draws no charge")
+    return float(np.clip(-source_charge / gate_charge, 0.0, 1.0))
+
+
 # detectors
 
 def crossings(t, y, level):

@@ -4,6 +4,7 @@
 module domain_load(vvdd, vgnd, clk, ready);
     inout vvdd, vgnd, clk, ready;
     electrical vvdd, vgnd, clk, ready;
+    electrical follow;
 
     parameter real c0 = 20e-12 from (0:inf);      // F at 0 V
     parameter real c1 = 0.0;                      // F/V
@@ -16,8 +17,9 @@ module domain_load(vvdd, vgnd, clk, ready);
     parameter real vnom = 1.8 from (0:inf);       // V, rail at which the charges were taken
     parameter real vclk = 0.5 from (0:inf);       // V, rail at which the clock buffer starts to pass edges
     parameter real cin = 0.0 from [0:inf);        // F, clock input
+    parameter real tedge = 5e-11 from (0:inf);    // s, time constant of the clock edge
 
-    real v, running, edges, passes;
+    real v, running, edge_rate, edges, passes;
 
     analog begin
         v = V(vvdd, vgnd);
@@ -30,7 +32,12 @@ module domain_load(vvdd, vgnd, clk, ready);
         // clocked charge, drawn on both clock edges and scaled with the rail
         running = 0.5 * (1 + tanh(20 * (V(ready, vgnd) / vnom - 0.5)));
         passes = 0.5 * (1 + tanh((v - vclk) / 0.05));
-        edges = abs(ddt(V(clk, vgnd))) / vnom;
+        // The edge rate is that of a lagged copy of the clock, computed from the lag itself: a ddt
+        // inside the rounded magnitude made the step collapse at clock edges at ff.
+        I(follow) <+ 1e-3 * (V(follow) - V(clk, vgnd));
+        I(follow) <+ ddt(1e-3 * tedge * V(follow));
+        edge_rate = (V(clk, vgnd) - V(follow)) / tedge;
+        edges = sqrt(edge_rate * edge_rate + 1e14) / vnom;
         I(vvdd, vgnd) <+ passes * (v / vnom) * (qidle + running * qrun) * edges;
 
         // clock input, returned to VGND

@@ -17,7 +17,7 @@ module ramp(top, vgnd, ctl, g);
     parameter real tau_rise = 1e-9 from (0:inf);
     parameter real rout = 10 from (0:inf);        // ohm
 
-    real supply, on, goal, error, level, band_rate, dead_rate, dead, rate;
+    real supply, on, goal, error, level, rising, band_rate, dead_rate, dead, rate;
 
     analog begin
         // floored, so the first iterations of an operating point stay finite
@@ -31,16 +31,15 @@ module ramp(top, vgnd, ctl, g);
         // The state is the gate level's offset from its goal, so that the operating point sits
         // at zero, where Newton starts; a state holding the level itself made Newton overshoot
         // wherever the tanh saturates.
-        goal = supply - V(target) * von;
+        // the goal switches when the lagged control passes half way, so the lag acts as a delay
+        goal = supply - 0.5 * (1 + tanh(20 * (V(target) - 0.5))) * von;
         error = -V(offset);
         level = goal + V(offset);
-        if (error > 0) begin
-            band_rate = slope_rise * tanh(error / (slope_rise * tau_rise));
-            dead_rate = dead_rise * tanh(error / 0.01);
-        end else begin
-            band_rate = slope_fall * tanh(error / (slope_fall * tau_fall));
-            dead_rate = dead_fall * tanh(error / 0.01);
-        end
+        // rising and falling laws blended over 5 mV, so the Jacobian has no step at the goal
+        rising = 0.5 * (1 + tanh(error / 0.005));
+        band_rate = rising * slope_rise * tanh(error / (slope_rise * tau_rise))
+                    + (1 - rising) * slope_fall * tanh(error / (slope_fall * tau_fall));
+        dead_rate = (rising * dead_rise + (1 - rising) * dead_fall) * tanh(error / 0.01);
 
         // above the band the segment is off and the driver crosses at its own rate
         dead = 0.5 * (1 + tanh((level - (supply - vband)) / 0.01));

@@ -13,8 +13,9 @@ module segment(d, g, s);
     parameter real lambda = 0.0 from [0:inf);     // 1/V
     parameter real nvt = 0.04 from (0:inf);       // V, subthreshold slope
     parameter real cg = 1e-15 from [0:inf);       // F / um
+    parameter real share = 0.5 from [0:1];        // part of the gate charge on the source, saturated
 
-    real vsg, vsd, dir, arg, vov, vdsat, idsat, x, id;
+    real vsg, vsd, dir, arg, vov, vdsat, idsat, x, id, saturated, csource, cdrain;
 
     analog begin
         // source is the higher of s and d
@@ -47,8 +48,17 @@ module segment(d, g, s);
 
         I(s, d) <+ dir * id;
 
-        // gate charge, split between source and drain
-        I(g, s) <+ ddt(0.5 * cg * width * V(g, s));
-        I(g, d) <+ ddt(0.5 * cg * width * V(g, d));
+        // gate charge, shared equally in triode and by share in saturation; csource is the
+        // terminal s, which is the drain when the segment conducts backwards
+        if (x < 1)
+            saturated = x * (2 - x);
+        else
+            saturated = 1;
+        csource = cg * width * (0.5 + (share - 0.5) * saturated);
+        if (dir < 0)
+            csource = cg * width - csource;
+        cdrain = cg * width - csource;
+        I(g, s) <+ csource * ddt(V(g, s));
+        I(g, d) <+ cdrain * ddt(V(g, d));
     end
 endmodule
