@@ -65,7 +65,7 @@ crossings: all
 # model records against supply, temperature, neighbour, package and decoupling; writes doc/sweeps.rst.
 # The model bench at tt first leaves the corner's netlists, which the sweeps fit on.
 sweeps: all
-	signoff sim signoff/artrise.toml model --corner tt -j 1
+	signoff sim signoff/artrise.toml model --corner tt -j 1 --out build/model_tt
 	python3 -m model.sweeps -j $(or $(JOBS),2)
 
 pytest:

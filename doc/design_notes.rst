@@ -302,3 +302,24 @@ The upper hysteresis bound read the smaller detector
 The trip bench printed one hysteresis figure, the smaller of the two detectors, and both the lower and the upper
 bound read it. The larger one (up to 52.9 mV at fs, 85 C before the detector mends) could then never fail the
 50 mV bound. The bench now also prints hysteresis_max_mv, and hysteresis_high reads it.
+
+The model's first VGND event is the bias, not M2
+------------------------------------------------
+
+A first model that drew the bias current as a step at det_en read 17.6 mV of VGND at tt against 18.8 mV on the
+extracted transistors, but for the wrong reason. Its peak came late, from M3, while the transistors' peak
+(15 mV at 22.8 ns) comes from the references' start pulse: about 450 uA from VDDA for half a nanosecond as
+det_en rises. M2's current, which the model followed within a few percent, rises after it. The bias part
+now carries that pulse, its delay after det_en, the boost window and the settled current. The pulse is
+fitted in the drivers bench, where M2's gate loads vbp_nl. Fitted in the detector bench with vbp_nl unloaded,
+it carried twice the charge and the model read 28 mV at tt.
+
+Two numerical traps in the Verilog-A parts
+------------------------------------------
+
+A gate drive whose state held the gate level itself did not reach an operating point: from the first guess
+of 0 V the tanh of its rate saturates, and Newton jumped by hundreds of volts. The state is now the offset
+from the goal, which is zero at the operating point. The domain's clocked charge first used the magnitude
+of ddt of the clock, which OpenVAF turns into an implicit equation. At ff the time step then collapsed at a
+clock edge at 50 ns. The edge rate is now taken from a lagged copy of the clock without ddt. OpenVAF also
+reserves domain, timer and slew as keywords, so the parts avoid those names.

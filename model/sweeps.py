@@ -24,7 +24,7 @@ PACKAGE_NH = (8.18 * 0.7, 8.18, 8.18 * 1.3)
 DECAP_PF = (10.0, 15.0, 20.0, 30.0, 40.0)
 FIGURES = ("vgnd_pp_mv", "vddl_pp_mv", "wake_ns")
 OUT = spice.ROOT / "build" / "sweeps"
-TYPICAL_RUN = spice.ROOT / "build" / "signoff" / "artrise.sim.model" / "spec" / "model" / "tt"
+TYPICAL_RUN = spice.ROOT / "build" / "model_tt" / "spec" / "model" / "tt"
 
 
 def point_header(source, vdd, temp, path):
