@@ -323,3 +323,16 @@ from the goal, which is zero at the operating point. The domain's clocked charge
 of ddt of the clock, which OpenVAF turns into an implicit equation. At ff the time step then collapsed at a
 clock edge at 50 ns. The edge rate is now taken from a lagged copy of the clock without ddt. OpenVAF also
 reserves domain, timer and slew as keywords, so the parts avoid those names.
+
+What the model sweeps show
+--------------------------
+
+``make sweeps`` (doc/sweeps.rst) keeps VGND and VDDL inside their limits over the supply and temperature
+ranges, the package inductance within 30% and the neighbour from 5 to 20 mA. Two points miss. With no
+neighbour the model's VGND rings at 164 mV peak-to-peak before the wake even starts: the clock's input
+charge excites the package tank near its 763 MHz resonance at the clock's third harmonic, and only the
+neighbour's resistor damps it. Once M2 conducts, the header and the decoupling damp it down to 18 mV. This
+is a model record and was not run on the transistors. With 40 pF of decoupling the wake takes 62.4 ns, over
+the 60 ns row, because M2 charges twice the capacitance at the same current and MS_END reaches the
+synchroniser two clock periods later. The wake times step in clock periods (4 ns), which is why they read
+42.4 ns across the supply and temperature sweeps.

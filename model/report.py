@@ -66,4 +66,12 @@ def write_sweeps(records, revision):
             else:
                 lines += [f"     - failed: {entry['failure']}", "     -", "     -"]
         lines.append("")
+        over = [f"{entry['value']:g} ({LABELS[key]} {entry['figures'][key]:.1f} against {LIMITS[key]})"
+                for entry in entries if "figures" in entry for key in LABELS
+                if entry["figures"][key] > LIMITS[key]]
+        failed = [f"{entry['value']:g}" for entry in entries if "figures" not in entry]
+        if over:
+            lines += ["Over the specification's limits: " + ", ".join(over) + ".", ""]
+        if failed:
+            lines += ["Runs that failed: " + ", ".join(failed) + ".", ""]
     (DOC / "sweeps.rst").write_text("\n".join(lines))

@@ -32,8 +32,10 @@ module domain_load(vvdd, vgnd, clk, ready);
         // clocked charge, drawn on both clock edges and scaled with the rail
         running = 0.5 * (1 + tanh(20 * (V(ready, vgnd) / vnom - 0.5)));
         passes = 0.5 * (1 + tanh((v - vclk) / 0.05));
-        // The edge rate is that of a lagged copy of the clock, computed from the lag itself: a ddt
-        // inside the rounded magnitude made the step collapse at clock edges at ff.
+
+        // The edge rate comes from a lagged copy of the clock, without ddt, and its magnitude is
+        // rounded below 10 mV/ns; a ddt inside the magnitude made the time step collapse at a
+        // clock edge at ff.
         I(follow) <+ 1e-3 * (V(follow) - V(clk, vgnd));
         I(follow) <+ ddt(1e-3 * tedge * V(follow));
         edge_rate = (V(clk, vgnd) - V(follow)) / tedge;
