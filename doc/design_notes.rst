@@ -331,8 +331,8 @@ What the model sweeps show
 ranges, the package inductance within 30% and the neighbour from 5 to 20 mA. Two points miss. With no
 neighbour the model's VGND rings at 164 mV peak-to-peak before the wake even starts: the clock's input
 charge excites the package tank near its 763 MHz resonance at the clock's third harmonic, and only the
-neighbour's resistor damps it. Once M2 conducts, the header and the decoupling damp it down to 18 mV. This
-is a model record and was not run on the transistors. With 40 pF of decoupling the wake takes 62.4 ns, over
-the 60 ns row, because M2 charges twice the capacitance at the same current and MS_END reaches the
-synchroniser two clock periods later. The wake times step in clock periods (4 ns), which is why they read
+neighbour's resistor damps it. From 40 ns on, with VVDD near VDD and the header putting the 20 pF of
+decoupling across the rails, the ring falls to 18 mV. This is a model record and was not run on the
+transistors. With 40 pF of decoupling the wake takes 62.4 ns, over the 60 ns row, because M2 charges twice
+the capacitance at about the same current, so ready comes five clock periods later than with 20 pF. The wake times step in clock periods (4 ns), which is why they read
 42.4 ns across the supply and temperature sweeps.
