@@ -319,6 +319,17 @@ described above.
      - 1.50
      - 1.76
 
+Running the bench
+-----------------
+
+``signoff sim signoff/artrise.toml model --corner tt -j 1`` took 3.5 minutes alone and 4 to 5 minutes
+beside one other run. About 2.5 minutes of that is the transistor wake, 1.5 minutes the four block benches
+and a few seconds the model itself. The bench also prints the fitted trip points, delays and hysteresis,
+and the row model_trip_gap holds the fitted gap to the specification's 100 mV. The planted fault
+``bias_ref2_sink_fingers`` gives the REF2 sink four fingers instead of one. Run on a patched copy at ss, the
+fitted gap fell from 155.2 mV to 93.3 mV and model_trip_gap failed, while model_agreement still held
+(19.1%).
+
 Limits of the model
 -------------------
 
