@@ -8,13 +8,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from measure.waveform import WaveformError
 from model import cards, spice
 from model.__main__ import fitted_parameters
 from model.fit import FitError
 from model.lane import run_model
+from model.report import write_sweeps
 
 TYPICAL = {"vdd": 1.8, "temp": 27.0}
 SUPPLIES = (1.62, 1.71, 1.8, 1.89, 1.98)
@@ -130,7 +129,6 @@ def main(argv=None):
     (OUT / "sweeps.json").write_text(json.dumps(records, indent=1))
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True,
                               text=True).stdout.strip() or "unknown"
-    from model.report import write_sweeps
     write_sweeps(records, revision)
     return 0 if all("figures" in entry for entry in records) else 1
 
