@@ -1,6 +1,6 @@
 Artrise model fit: the gated domain's charge, window current and clocked current
 * VVDD rises at 0.05 and then 0.1 V/ns with the domain in reset and the clock running, then
-* holds at VDD while reset is released for 12 clock cycles
+* holds at VDD while reset is released for the last 52 ns (13 clock periods)
 .param tr1={vdd/0.05e9} tr2={vdd/0.1e9}
 vvs vvs 0 pwl(0 0 4n 0 {4n+tr1} {vdd} {8n+tr1} {vdd} {10n+tr1} 0 {16n+tr1} 0
 + {16n+tr1+tr2} {vdd} 100n {vdd})

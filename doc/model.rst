@@ -39,7 +39,7 @@ Parts
      - ``model_drivers.sp``: VDDA current after det_en and nl_on, with M2's gate on vbp_nl
    * - ``domain_load``
      - the PRBS domain and its 20 pF
-     - ``model_domain.sp``: VVDD ramps at two rates in reset, then 12 clock periods running
+     - ``model_domain.sp``: VVDD ramps at two rates in reset, then 13 clock periods running
 
 Header segment
 ~~~~~~~~~~~~~~
