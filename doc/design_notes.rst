@@ -347,3 +347,37 @@ The count is now one-hot, with bit n set while n cycles remain. Every test of th
 decrement is a shift, so the compare and the borrow chain leave the path, at the cost of nine more registers. The
 sequencer does exactly what it did before: the self-checking testbench and the reset test pass unchanged
 (failures = 0, unknown_outputs = 0). The flow then meets setup at the slow corner by 0.163 ns (doc/flow.rst).
+
+The model's first VGND event is the bias, not M2
+------------------------------------------------
+
+A first model that drew the bias current as a step at det_en read 17.6 mV of VGND at tt against 18.8 mV on the
+extracted transistors, but for the wrong reason. Its peak came late, from M3, while the transistors' peak
+(15 mV at 22.8 ns) comes from the references' start pulse: about 450 uA from VDDA for half a nanosecond as
+det_en rises. M2's current, which the model followed within a few percent, rises after it. The bias part
+now carries that pulse, its delay after det_en, the boost window and the settled current. The pulse is
+fitted in the drivers bench, where M2's gate loads vbp_nl. Fitted in the detector bench with vbp_nl unloaded,
+it carried twice the charge and the model read 28 mV at tt.
+
+Two numerical traps in the Verilog-A parts
+------------------------------------------
+
+A gate drive whose state held the gate level itself did not reach an operating point: from the first guess
+of 0 V the tanh of its rate saturates, and Newton jumped by hundreds of volts. The state is now the offset
+from the goal, which is zero at the operating point. The domain's clocked charge first used the magnitude
+of ddt of the clock, which OpenVAF turns into an implicit equation. At ff the time step then collapsed at a
+clock edge at 50 ns. The edge rate is now taken from a lagged copy of the clock without ddt. OpenVAF also
+reserves domain, timer and slew as keywords, so the parts avoid those names.
+
+What the model sweeps show
+--------------------------
+
+``make sweeps`` (doc/sweeps.rst) keeps VGND and VDDL inside their limits over the supply and temperature
+ranges, the package inductance within 30% and the neighbour from 5 to 20 mA. Two points miss. With no
+neighbour the model's VGND rings at 164 mV peak-to-peak before the wake even starts: the clock's input
+charge excites the package tank near its 763 MHz resonance at the clock's third harmonic, and only the
+neighbour's resistor damps it. From 40 ns on, with VVDD near VDD and the header putting the 20 pF of
+decoupling across the rails, the ring falls to 18 mV. This is a model record and was not run on the
+transistors. With 40 pF of decoupling the wake takes 62.4 ns, over the 60 ns row, because M2 charges twice
+the capacitance at about the same current, so ready comes five clock periods later than with 20 pF. The wake times step in clock periods (4 ns), which is why they read
+42.4 ns across the supply and temperature sweeps.
