@@ -381,3 +381,17 @@ decoupling across the rails, the ring falls to 18 mV. This is a model record and
 transistors. With 40 pF of decoupling the wake takes 62.4 ns, over the 60 ns row, because M2 charges twice
 the capacitance at about the same current, so ready comes five clock periods later than with 20 pF. The wake times step in clock periods (4 ns), which is why they read
 42.4 ns across the supply and temperature sweeps.
+
+The model rang the package with no neighbour current
+----------------------------------------------------
+
+The first ``make sweeps`` read 222.6 mV of VGND peak-to-peak with the neighbour at 0 mA, against 20.9 mV at
+10 mA. One transistor wake at tt with the neighbour resistor at 1e12 ohm (a scratch copy of the lane, otherwise
+the wake bench) read 30.7 mV of VGND and 36.6 mV of VDDL, and only 3.8 mV of VGND before the wake edge, where
+the model already read 164 mV. Without the neighbour's 180 ohm the package tank (8.18 nH with the die's
+5.32 pF, about 760 MHz) is damped only by its 0.217 ohm, and the model's gate drives slewed after the top
+rail at their fitted rate instead of following it. Each swing of the ringing rail then left M1, M2 and M3
+with some Vsg, and the current they drew fed the ringing. The gate drives now follow the top rail at once
+and leave it only when their control input changes. The model then reads 42.1 mV at 0 mA and the
+same 21.4 mV at 10 mA as the model bench. The agreement at ss fell from 19.7% to 24.6% against the 25% row,
+because part of the model's VGND at ss had come from the same pumping.

@@ -70,7 +70,9 @@ Gate drives
 
 A ramp part follows its control input after a lag and drives its gate towards the goal (VGND for g1 and g3
 when on, the settled vbp_nl for M2, the top rail when off). Its state is the gate's offset from the goal,
-which keeps the operating point at zero. In the dead band above :math:`V_{top} - V_{th}`, where the segment
+which keeps the operating point at zero. The goal moves with the top rail, and the gate moves with it at
+once, as the transistor gate does through its source overlap, so only a change of the control input makes
+it ramp. In the dead band above :math:`V_{top} - V_{th}`, where the segment
 is off, the gate moves at a fitted constant rate. In the conducting band it moves as
 
 .. math::
@@ -131,8 +133,9 @@ The model bench runs, at each corner, the block benches, the fits, the model wit
 wake deck's circuit on the transistors (header and detectors extracted). Both records are measured as the
 wake bench measures them, from the wake edge to 20 ns after ready.
 
-The figures below are from ``signoff sim signoff/artrise.toml model --corner CORNER -j 1`` at commit d1d41bc,
-one corner at a time. The row model_agreement holds the VGND error to 25% at every corner.
+The figures below are from ``signoff sim signoff/artrise.toml model --corner CORNER -j 1`` on the tree of
+the commit that brought the gate drives onto the top rail (the three corners side by side). The row
+model_agreement holds the VGND error to 25% at every corner.
 
 .. list-table:: Model against the extracted transistors
    :header-rows: 1
@@ -146,36 +149,39 @@ one corner at a time. The row model_agreement holds the VGND error to 25% at eve
      - wake, model (ns)
      - wake, transistors (ns)
    * - tt
-     - 20.9
+     - 21.4
      - 18.8
-     - 11.3
-     - 26.9
+     - 13.8
+     - 26.4
      - 26.0
      - 42.4
      - 46.5
    * - ss
-     - 19.0
+     - 17.9
      - 23.7
-     - 19.7
-     - 18.8
+     - 24.6
+     - 18.7
      - 19.0
      - 46.4
      - 46.6
    * - ff
-     - 26.2
+     - 27.5
      - 25.8
-     - 1.4
-     - 29.9
+     - 6.4
+     - 31.2
      - 30.9
-     - 42.4
+     - 42.3
      - 42.5
 
 The transistors' wake is 4 ns longer than the model's at tt because ready rose one clock period later:
-MS_END reached the synchroniser 0.7 ns after the model's, across a clock edge. At ss most of the error is
-in the first nanoseconds of the wake, where the transistors' bias draws its start pulse after a dip and a
-second bump of VDDA current that the bias part does not have.
+MS_END reached the synchroniser 0.7 ns after the model's, across a clock edge. At ss the model reads low, and
+the margin to the row is only 0.4%. Most of the error is in the first nanoseconds of the wake, where the
+transistors' bias draws its start pulse after a dip and a second bump of VDDA current that the bias part does
+not have. The first version of the gate drives, which let the gate slew after a moving rail, read 19.7% at
+ss, 11.3% at tt and 1.4% at ff (commit d1d41bc), but part of its VGND at ss came from the segments
+conducting on the rail's ringing (see the design note on the model at 0 mA of neighbour current).
 
-The fitted parameters from the same runs follow. The segment law's error is the rms of the relative
+The fitted parameters follow, from the runs at d1d41bc; the change to the gate drives does not touch the fits. The segment law's error is the rms of the relative
 error over the sweep grid, floored at 1% of the largest current. The hysteresis is the fitted one
 described above.
 

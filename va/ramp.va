@@ -44,7 +44,10 @@ module ramp(top, vgnd, ctl, g);
         // above the band the segment is off and the driver crosses at its own rate
         dead = 0.5 * (1 + tanh((level - (supply - vband)) / 0.01));
         rate = dead * dead_rate + (1 - dead) * band_rate;
-        I(offset) <+ 1e-12 * (ddt(V(offset)) + ddt(goal) - rate);
+        // The gate moves with the top rail and leaves it only at the rate law. A gate that had to
+        // slew after a ringing rail let the segment conduct on each swing and pumped the package
+        // tank once the neighbour no longer damped it.
+        I(offset) <+ 1e-12 * (ddt(V(offset)) + ddt(goal - supply) - rate);
 
         // output stage, referred to VGND
         I(g, vgnd) <+ (V(g, vgnd) - level) / rout;

@@ -98,6 +98,8 @@ Each drawn block is one Magic script in layout/ that places the kit's device gen
 | enable | the sense block with det_en rising while VVDD sits at 0 V or above REF2 | false_edges on the synchronised detector outputs |
 | drop (signoff/header.toml) | the drawn header alone, its gates at the ACTIVE levels, 10 mA, with the drawn bus resistance | drop_mv |
 | fsm | the sequencer's self-checking testbench and reset test in Icarus | failures, unknown_outputs |
+| flow | the sequencer through the stock OpenROAD flow on sky130hd at 250 MHz (flow/), then OpenSTA on the routed netlist and its parasitics with the slow and the fast Liberty each alone and a 5% derate (doc/flow.rst) | route_violations, setup and hold slack at slow and fast |
+| model | block benches of the header, detectors, drivers, bias and domain at the corner, a numpy fit of the Verilog-A model (va/), the model with the sequencer RTL through d_cosim, and the wake deck's circuit on the transistors (doc/model.rst) | vgnd_pp_error_pct, the model's and the transistors' figures, the fitted trip points |
 
 The wake bench also runs the mode changes as own rows: wake dropped for 12 ns at 30, 52, 56 and 60 ns, rst_n asserted
 for 8 ns at the same times, and wakes that find VVDD at 0.8 V and 1.5 V. It prints which step each interruption
@@ -108,8 +110,9 @@ running the sequencer, because in those states it holds them static. The iref so
 
 ## Running it
 
-Artrise needs the sky130A PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Python 3 with the packages
-in requirements.txt, and `signoff`, the project's sign-off tool. Only a `signoff run` that ends in SIGNOFF PASS is
+Artrise needs the sky130A PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Magic,
+OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys, OpenROAD and OpenSTA), Python 3 with the packages in
+requirements.txt, and `signoff`, the project's sign-off tool. Only a `signoff run` that ends in SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 On a fresh machine, two commands set up and run everything:
@@ -119,7 +122,10 @@ make wake          # one wake at typical: prints its figures and writes doc/wake
 make test          # the test command of CI: build, pytest, signoff run on every configuration, pending list
 ```
 
-Outside CI, `make layout` draws the four blocks into build/layout/ (Magic), `make png` makes the layout
+Outside CI, `make va` compiles the Verilog-A model into build/va/ (OpenVAF; `make all` does it too),
+`make sweeps` runs the model's long records (doc/sweeps.rst), `make compare` runs Artrise against an abrupt and a
+single-ramp header (doc/compare.rst), `make wake-corners` plots a wake at tt, ss and ff, and `make flow` runs the
+sequencer through the stock flow into build/flow/. `make layout` draws the four blocks into build/layout/ (Magic), `make png` makes the layout
 pictures in doc/ (KLayout's Python module, `$PYTHON_EXE`), and `make crossings` runs each block's shortest bench at
 the crossings of the specification's ranges and writes doc/crossings.rst.
 
@@ -132,11 +138,14 @@ corner runs with `signoff sim signoff/artrise.toml BENCH --corner tt`.
 |---|---|
 | netlists/ | one hand-written SPICE subcircuit a block: header, seg_driver, cmp_hyst, ref_start, ref_end, bias, domain, the sense block and the core that wire them |
 | layout/ | one Magic script a drawn block: header, cmp_hyst, ref_start, ref_end |
-| scripts/ | the crossing runs and the layout pictures |
+| scripts/ | the crossing runs, the comparison with simpler headers, the wake plots and the layout pictures |
 | rtl/ | the sequencer (artrise_fsm.sv) and its d_cosim wrapper |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and the script of the flow bench |
+| va/ | the Verilog-A model, one module a part |
+| model/ | the model bench: block benches, fits, the model run and the comparison with the transistors, and the sweeps |
 | tb/ | the sequencer's self-checking testbench and its reset test in Icarus |
 | benches/ | ngspice decks: wake, drop, header_drop, sleep, trip, enable, the lane netlist that wake shares and the header copy that reads its segment currents |
 | measure/ | Python figures of the wake bench (dip, peak-to-peak, wake time, PRBS check) and the plot |
 | tests/ | pytest cases of measure/, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations (whole circuit, drawn header, drawn detectors), the locked limits and the pending list |
-| doc/ | design review, design notes, crossings, the plot of a wake and the layout pictures |
+| doc/ | the datasheet, design review, design notes, crossings, model, sweeps, comparison and flow records, plots and layout pictures |
