@@ -23,6 +23,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from crossings import commit  # noqa: E402
 from measure import wake  # noqa: E402
 from measure.waveform import (  # noqa: E402
     Table,
@@ -241,13 +242,6 @@ def run_all(jobs):
     }
     (BUILD / "results.json").write_text(json.dumps(summary, indent=1))
     return summary
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def record_of(summary, header, corner):
