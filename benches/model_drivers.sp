@@ -40,9 +40,9 @@ xcore vddl vdda 0 vvdd iref det_en nl_on arm post_on ms_start ms_end artrise_cor
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save s_det s_nl s_arm s_post ms_start xcore.g1 xcore.vbp_nl xcore.g3 det_en vda#branch
+save det_en nl_on arm post_on ms_start xcore.g1 xcore.vbp_nl xcore.g3 vda#branch
 tran 20p 125n
 let i_vdda = vda#branch
-wrdata drivers.dat v(s_det) v(s_nl) v(s_arm) v(s_post) v(ms_start) v(xcore.g1) v(xcore.vbp_nl) v(xcore.g3) v(det_en) i_vdda
+wrdata drivers.dat v(det_en) v(nl_on) v(arm) v(post_on) v(ms_start) v(xcore.g1) v(xcore.vbp_nl) v(xcore.g3) i_vdda
 .endc
 .end

@@ -395,3 +395,34 @@ with some Vsg, and the current they drew fed the ringing. The gate drives now fo
 and leave it only when their control input changes. The model then reads 42.1 mV at 0 mA and the
 same 21.4 mV at 10 mA as the model bench. The agreement at ss fell from 19.7% to 24.6% against the 25% row,
 because part of the model's VGND at ss had come from the same pumping.
+
+A linear bias response did not close the model's gap at ss
+---------------------------------------------------------
+
+The model's bias part draws a start pulse and then a flat current, while the transistors' VDDA current dips
+from 261 to 102 uA and bumps back to 195 uA in the first 3 ns at ss, which swings VGND by 18 mV there. A bias
+part that drew fitted linear responses to the det_en and nl_on edges (chains of first-order lags with residues
+from numpy least squares on the drivers bench's VDDA current, and the enables loaded with the charge that the
+bias's switches draw) brought the VGND error at ss from 24.6% to 11.3%, but took tt from 13.8% to 37.1% and ff
+from 6.4% to 21.2% (model bench at each corner, scratch branch). At tt the fit missed the dip by 20 uA and the
+bump ended in a 40 uA drop within 0.25 ns that no linear chain followed, so the model's VGND swung from -8.0 to
++17.7 mV. The start pulse stays.
+
+The model counted the pin buffers' delay twice
+----------------------------------------------
+
+The gate drives' lags were read in the drivers bench from the sequencer's pins ahead of the pin buffers
+(s_arm, s_nl, s_post), while the model's ramps start from the buffered nets, behind buffers of their own. The
+buffers' 195 ps (tt) to 330 ps (ss) of delay was counted twice. With the lags read from the buffered nets the
+model's VGND error went to 21.1% at tt, 27.4% at ss and 13.6% at ff (model bench at each corner), because at
+ss M2 now turned on before the bias's start transient had ended, which the start pulse of the bias part did not
+follow. The bias part now draws the start transient as the drivers bench shows it, the sum of sixteen Gaussians
+0.25 ns apart whose amplitudes come from linear least squares, and the error is 23.0% at tt, 24.5% at ss and
+11.2% at ff.
+
+No part of the model loads its control input, while on the transistors the bias's switches load det_en and
+nl_on and slow their edges. Loading the bias part's two enables with the charge that they draw in the drivers
+bench (21 fF and 15 fF at ss) aligned the model's bias wake with the transistors' to within 0.05 ns at tt and
+read 25.6% at tt, 10.2% at ss and 16.8% at ff. With that load alone M2 then turned on about 0.4 ns ahead of the
+transistors at tt, so the loads are left out until every part loads its inputs, and the agreement at tt and ss
+stays within 2% of the 25% row.

@@ -112,9 +112,17 @@ Bias
 ~~~~
 
 The VDDA current is the settled current :math:`I_{dd}`, the boost current :math:`I_{boost}` while nl_on has
-been high for less than the fitted window (again an internal ramp), and a start pulse of charge
-:math:`q` that is the rate of a twice-lagged step, :math:`q\, t / \tau^2 e^{-t/\tau}`, starting a fitted
-delay after det_en. The pulse matters: it is the first event on VGND in every wake.
+been high for less than the fitted window (again an internal ramp), and the start transient of the
+references and switches, which begins a fitted delay after det_en. The transient is a sum of sixteen
+Gaussians spaced 0.25 ns apart over the time since the bias woke (a ramp held at zero while it sleeps),
+
+.. math::
+
+   I_{start} = \sum_{k=0}^{15} a_k e^{-((t_w - k\,\Delta) / \Delta)^2}, \qquad \Delta = 0.25\ \text{ns}
+
+with the amplitudes from linear least squares on the drivers bench's VDDA current over the first 4.5 ns. It
+carries the pulse, the dip and the bump that follow det_en. It matters: it is the first event on VGND in every
+wake.
 
 Domain
 ~~~~~~
@@ -133,9 +141,9 @@ The model bench runs, at each corner, the block benches, the fits, the model wit
 wake deck's circuit on the transistors (header and detectors extracted). Both records are measured as the
 wake bench measures them, from the wake edge to 20 ns after ready.
 
-The figures below are from ``signoff sim signoff/artrise.toml model --corner CORNER -j 1`` on the tree of
-the commit that brought the gate drives onto the top rail (the three corners side by side). The row
-model_agreement holds the VGND error to 25% at every corner.
+The figures below are from ``signoff sim signoff/artrise.toml model --corner CORNER -j 1``, the three corners
+side by side, on the tree of the commit that reads the gate drives' lags from the buffered pins and draws the
+bias's start transient as fitted. The row model_agreement holds the VGND error to 25% at every corner.
 
 .. list-table:: Model against the extracted transistors
    :header-rows: 1
@@ -149,39 +157,39 @@ model_agreement holds the VGND error to 25% at every corner.
      - wake, model (ns)
      - wake, transistors (ns)
    * - tt
-     - 21.4
+     - 23.1
      - 18.8
-     - 13.8
-     - 26.4
+     - 23.0
+     - 28.1
      - 26.0
      - 42.4
      - 46.5
    * - ss
      - 17.9
      - 23.7
-     - 24.6
-     - 18.7
+     - 24.5
+     - 22.8
      - 19.0
      - 46.4
      - 46.6
    * - ff
-     - 27.5
+     - 28.7
      - 25.8
-     - 6.4
-     - 31.2
+     - 11.2
+     - 32.5
      - 30.9
      - 42.3
      - 42.5
 
 The transistors' wake is 4 ns longer than the model's at tt because ready rose one clock period later:
-MS_END reached the synchroniser 0.7 ns after the model's, across a clock edge. At ss the model reads low, and
-the margin to the row is only 0.4%. Most of the error is in the first nanoseconds of the wake, where the
-transistors' bias draws its start pulse after a dip and a second bump of VDDA current that the bias part does
-not have. The first version of the gate drives, which let the gate slew after a moving rail, read 19.7% at
-ss, 11.3% at tt and 1.4% at ff (commit d1d41bc), but part of its VGND at ss came from the segments
-conducting on the rail's ringing (see the design note on the model at 0 mA of neighbour current).
+MS_END reached the synchroniser 0.7 ns after the model's, across a clock edge. The margin to the row is
+2.0% at tt and 0.5% at ss. No part of the model loads its control input, so its det_en and nl_on edges are
+faster than on the transistors, and the design notes record what loading only the bias's enables gave.
+Earlier versions read 11.3%, 19.7% and 1.4% (commit d1d41bc) and 13.8%, 24.6% and 6.4% (with the gate drives
+on their top rail), but both counted the pin buffers' delay twice, and the first also let the segments pump
+the package tank on the rail's ringing.
 
-The fitted parameters follow, from the runs at d1d41bc; the change to the gate drives does not touch the fits. The segment law's error is the rms of the relative
+The fitted parameters follow, from the same runs. The segment law's error is the rms of the relative
 error over the sweep grid, floored at 1% of the largest current. The hysteresis is the fitted one
 described above.
 
@@ -265,28 +273,28 @@ described above.
      - 110, 89
      - 270, 84
    * - M1 time limit (ns)
-     - 6.45
-     - 9.08
-     - 5.45
+     - 6.35
+     - 8.92
+     - 5.37
    * - latch delay (ns)
+     - 0.27
+     - 0.38
      - 0.17
-     - 0.22
-     - 0.09
    * - g1 fall: lag (ns), dead band (V/ns)
-     - 0.22, 0.54
-     - 0.36, 0.41
-     - 0.18, 0.69
+     - 0.12, 0.54
+     - 0.20, 0.41
+     - 0.10, 0.69
    * - g1 fall in band: slope (V/ns), tau (ns)
      - 1.02, 3.48
      - 0.77, 3.10
      - 1.35, 3.58
    * - vbp_nl fall: lag (ns), dead band (V/ns)
-     - 0.24, 1.45
-     - 0.42, 0.85
-     - 0.18, 1.97
+     - 0.02, 1.42
+     - 0.05, 0.83
+     - 0.02, 1.97
    * - vbp_nl fall in band: slope (V/ns), tau (ns)
-     - 0.52, 0.86
-     - 0.51, 0.84
+     - 0.51, 0.87
+     - 0.50, 0.84
      - 0.51, 0.76
    * - vbp_nl settled (V)
      - 0.634
@@ -304,10 +312,10 @@ described above.
      - 22.0
      - 31.0
      - 17.8
-   * - start pulse (fC, ps)
-     - 68, 91
-     - 35, 86
-     - 88, 72
+   * - start transient: net charge (fC), delay after det_en (ps)
+     - 63, 65
+     - -4, 190
+     - 114, 54
    * - domain c0 (pF)
      - 20.05
      - 22.46

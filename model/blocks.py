@@ -104,14 +104,15 @@ def bias_current(t, current, enable):
         raise FitError("the boost window never closes")
     window = float(closed[0]) - enable
     iboost = float(np.mean(current[after & (t < closed[0] - 1e-9)])) - idd
-    # the pulse starts where its excess first passes a fifth of its peak
+    # the start transient begins where its excess first passes a fifth of its peak
     early = (t >= enable) & (t < enable + 3e-9)
     excess = current[early] - idd - iboost
     begun = t[early][np.nonzero(excess > 0.2 * excess.max())[0][0]]
     delay = max(float(begun) - enable, 1e-11)
-    pulse = (t >= begun) & (t < begun + 2e-9)
-    qstart, tstart = fit.fit_pulse(t[pulse] - begun, current[pulse] - idd - iboost)
-    return {"delay": delay, "idd": idd, "iboost": iboost, "window": window, "qstart": qstart, "tstart": tstart}
+    shape = (t >= begun) & (t < begun + 4.5e-9)
+    amplitudes = fit.fit_start_shape(t[shape] - begun, current[shape] - idd - iboost)
+    return {"delay": delay, "idd": idd, "iboost": iboost, "window": window,
+            **{f"a{k}": a for k, a in enumerate(amplitudes)}}
 
 
 def edge(t, y, level, direction, after):
@@ -125,8 +126,10 @@ def edge(t, y, level, direction, after):
 def drivers(corner, segments):
     """Gate ramps of the three segments into the header, the start latch timing and the bias current."""
     path, = simulate(corner, "model_drivers.sp", ["drivers.dat"], "drivers")
-    columns = ["v(s_det)", "v(s_nl)", "v(s_arm)", "v(s_post)", "v(ms_start)",
-               "v(xcore.g1)", "v(xcore.vbp_nl)", "v(xcore.g3)", "v(det_en)", "i_vdda"]
+    # The ramps' lags count from the buffered pins, which the model's parts see, so that the pin
+    # buffers' own delay is not counted twice.
+    columns = ["v(det_en)", "v(nl_on)", "v(arm)", "v(post_on)", "v(ms_start)",
+               "v(xcore.g1)", "v(xcore.vbp_nl)", "v(xcore.g3)", "i_vdda"]
     data = fit.load(path, columns)
     t = data[:, 0]
     pins = {name: data[:, 1 + k] for k, name in enumerate(("det", "nl", "arm", "post", "ms_start"))}
@@ -169,9 +172,9 @@ def drivers(corner, segments):
     g3_off, error3_off = fit.fit_ramp(t, g3, post_off, t[-1], vdd, bands["m3"])
 
     # bias current, with M2's gate on vbp_nl, up to the fall of nl_on
-    enable = edge(t, data[:, 9], half, 1, 0)
+    enable = edge(t, pins["det"], half, 1, 0)
     before = t < nl_off
-    bias = bias_current(t[before], data[before, 10], enable)
+    bias = bias_current(t[before], data[before, 9], enable)
 
     return {
         "bias": bias,

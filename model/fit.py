@@ -258,19 +258,15 @@ def fit_ramp(t, v, edge, stop, goal, band_edge):
 
 # bias
 
-def fit_pulse(t, excess):
-    """Charge and time constant of a pulse q t / tau^2 exp(-t / tau), the rate of a twice-lagged step."""
-    t, excess = np.asarray(t, float), np.asarray(excess, float)
-    if t.size < 10 or excess.max() <= 0:
-        raise FitError("no start pulse in the VDDA current")
-    best = None
-    for tau in np.geomspace(2e-11, 2e-9, 80):
-        shape = t / tau ** 2 * np.exp(-t / tau)
-        charge = max(float(shape @ excess / (shape @ shape)), 0.0)
-        error = float(np.sum((charge * shape - excess) ** 2))
-        if best is None or error < best[0]:
-            best = (error, charge, tau)
-    return best[1], float(best[2])
+def fit_start_shape(since, excess, count=16, spacing=0.25e-9):
+    """Amplitudes of Gaussians spaced evenly from the wake, fitted to the start transient by least squares."""
+    since, excess = np.asarray(since, float), np.asarray(excess, float)
+    if since.size < 2 * count:
+        raise FitError("too few points in the start transient")
+    centres = spacing * np.arange(count)
+    design = np.exp(-(((since[:, None] - centres[None, :]) / spacing) ** 2))
+    amplitudes, *_ = np.linalg.lstsq(design, excess, rcond=None)
+    return [float(a) for a in amplitudes]
 
 
 # domain

@@ -116,13 +116,21 @@ def test_ramp_fit_refuses_a_gate_that_never_moves():
         fit.fit_ramp(t, np.full_like(t, 1.8), 1e-9, t[-1], 0.0, 1.0)
 
 
-def test_pulse_fit_recovers_charge_and_time_constant():
-    t = np.arange(0, 2e-9, 5e-12)
-    tau, charge = 0.15e-9, 0.1e-12
-    excess = charge * t / tau ** 2 * np.exp(-t / tau)
-    fitted_charge, fitted_tau = fit.fit_pulse(t, excess)
-    assert fitted_charge == pytest.approx(charge, rel=0.05)
-    assert fitted_tau == pytest.approx(tau, rel=0.05)
+def test_start_shape_reproduces_a_dip_and_a_bump():
+    since = np.arange(0, 4.5e-9, 10e-12)
+    excess = 200e-6 * np.exp(-((since - 0.3e-9) / 0.2e-9) ** 2) - 80e-6 * np.exp(-((since - 1.2e-9) / 0.3e-9) ** 2)
+    amplitudes = fit.fit_start_shape(since, excess)
+    assert len(amplitudes) == 16
+    centres = 0.25e-9 * np.arange(16)
+    rebuilt = np.exp(-(((since[:, None] - centres[None, :]) / 0.25e-9) ** 2)) @ np.array(amplitudes)
+    assert np.max(np.abs(rebuilt - excess)) < 0.15 * excess.max()
+    assert np.argmax(rebuilt) == pytest.approx(np.argmax(excess), abs=5)
+    assert rebuilt[np.argmin(excess)] < -60e-6
+
+
+def test_start_shape_refuses_a_short_record():
+    with pytest.raises(FitError):
+        fit.fit_start_shape(np.arange(10) * 1e-10, np.zeros(10))
 
 
 # domain

@@ -66,4 +66,14 @@ def test_bias_current_known_answer():
     assert fitted["idd"] == pytest.approx(75e-6, rel=0.01)
     assert fitted["iboost"] == pytest.approx(95e-6, rel=0.05)
     assert fitted["window"] == pytest.approx(22e-9, rel=0.05)
-    assert fitted["qstart"] == pytest.approx(charge, rel=0.15)
+    assert fitted["delay"] == pytest.approx(0.2e-9, abs=0.1e-9)
+    centres = 0.25e-9 * np.arange(16)
+    shape = (t >= enable + fitted["delay"]) & (t < enable + fitted["delay"] + 4e-9)
+    start = t[shape] - enable - fitted["delay"]
+    rebuilt = np.exp(-(((start[:, None] - centres[None, :]) / 0.25e-9) ** 2)) @ np.array(
+        [fitted[f"a{k}"] for k in range(16)])
+    pulse = current[shape] - 75e-6 - 95e-6
+    # the fit starts part way up the pulse's edge, so its charge and peak are held, not its first points
+    assert np.sum(rebuilt) == pytest.approx(np.sum(pulse), rel=0.05)
+    assert rebuilt.max() == pytest.approx(pulse.max(), rel=0.15)
+    assert start[np.argmax(rebuilt)] == pytest.approx(start[np.argmax(pulse)], abs=0.2e-9)

@@ -4,16 +4,17 @@
 module bias_load(vdda, vgnd, en, nl);
     inout vdda, vgnd, en, nl;
     electrical vdda, vgnd, en, nl;
-    electrical lag0, lag1, lag2, elapsed;
+    electrical lag0, since, elapsed;
 
     parameter real delay = 1e-10 from (0:inf);    // s, det_en to the bias waking
     parameter real idd = 0.0 from [0:inf);        // A, settled
     parameter real iboost = 0.0 from [0:inf);     // A, extra while the M2 boost window is open
     parameter real window = 1e-8 from (0:inf);    // s, nl_on to the close of the boost window
-    parameter real qstart = 0.0 from [0:inf);     // C, start pulse of the references
-    parameter real tstart = 2e-10 from (0:inf);   // s, its rise time
+    // start transient of the references and switches: amplitudes of Gaussians spaced 0.25 ns apart
+    parameter real a0 = 0.0, a1 = 0.0, a2 = 0.0, a3 = 0.0, a4 = 0.0, a5 = 0.0, a6 = 0.0, a7 = 0.0;   // A
+    parameter real a8 = 0.0, a9 = 0.0, a10 = 0.0, a11 = 0.0, a12 = 0.0, a13 = 0.0, a14 = 0.0, a15 = 0.0;
 
-    real supply, enable, awake, boosting, open, pulse;
+    real supply, enable, awake, boosting, open, start, x;
 
     analog begin
         // floored, so the first iterations of an operating point stay finite
@@ -26,19 +27,21 @@ module bias_load(vdda, vgnd, en, nl);
         I(lag0) <+ ddt(1e-3 * delay / ln(2) * V(lag0));
         awake = 0.5 * (1 + tanh(20 * (V(lag0) - 0.5)));
 
-        // start pulse: the charge qstart at the rate of a twice-lagged wake, a smooth bump
-        // that peaks tstart after it
-        I(lag1) <+ 1e-3 * (V(lag1) - awake);
-        I(lag1) <+ ddt(1e-3 * tstart * V(lag1));
-        I(lag2) <+ 1e-3 * (V(lag2) - V(lag1));
-        I(lag2) <+ ddt(1e-3 * tstart * V(lag2));
-        pulse = qstart * max(V(lag1) - V(lag2), 0) / tstart;
+        // time since the bias woke, in ns, held at zero while it sleeps
+        I(since) <+ 1e-12 * (ddt(V(since)) - awake * 1e9 + (1 - awake) * V(since) / 1e-10);
+        x = V(since) / 0.25;
+        start = awake * (a0 * exp(-pow(x, 2)) + a1 * exp(-pow(x - 1, 2)) + a2 * exp(-pow(x - 2, 2))
+                         + a3 * exp(-pow(x - 3, 2)) + a4 * exp(-pow(x - 4, 2)) + a5 * exp(-pow(x - 5, 2))
+                         + a6 * exp(-pow(x - 6, 2)) + a7 * exp(-pow(x - 7, 2)) + a8 * exp(-pow(x - 8, 2))
+                         + a9 * exp(-pow(x - 9, 2)) + a10 * exp(-pow(x - 10, 2)) + a11 * exp(-pow(x - 11, 2))
+                         + a12 * exp(-pow(x - 12, 2)) + a13 * exp(-pow(x - 13, 2)) + a14 * exp(-pow(x - 14, 2))
+                         + a15 * exp(-pow(x - 15, 2)));
 
         // boost window: a ramp that reaches 1 after window while nl_on is high, reset when it falls
         I(elapsed) <+ 1e-12 * (ddt(V(elapsed)) - boosting / window + (1 - boosting) * V(elapsed) / 1e-10
                                + V(elapsed) / 1e-6);
         open = boosting * 0.5 * (1 + tanh(40 * (1 - V(elapsed))));
 
-        I(vdda, vgnd) <+ awake * idd + open * iboost + pulse;
+        I(vdda, vgnd) <+ awake * idd + open * iboost + start;
     end
 endmodule
