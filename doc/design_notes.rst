@@ -418,7 +418,8 @@ model's VGND error went to 21.1% at tt, 27.4% at ss and 13.6% at ff (model bench
 ss M2 now turned on before the bias's start transient had ended, which the start pulse of the bias part did not
 follow. The bias part now draws the start transient as the drivers bench shows it, the sum of sixteen Gaussians
 0.25 ns apart whose amplitudes come from linear least squares, and the error is 23.0% at tt, 24.5% at ss and
-11.2% at ff.
+11.2% at ff. With this model ``make sweeps`` reads 52.5 mV of VGND at 0 mA of neighbour current, against 30.7 mV on the
+transistors.
 
 No part of the model loads its control input, while on the transistors the bias's switches load det_en and
 nl_on and slow their edges. Loading the bias part's two enables with the charge that they draw in the drivers

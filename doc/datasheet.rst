@@ -1,0 +1,524 @@
+Artrise datasheet
+=================
+
+Artrise is a three-step PMOS power-gating header for SKY130 (sky130A). It wakes an idle lane of an optical-link
+transceiver while the neighbouring lane on the same package rails keeps running, and its main figure is the bounce on
+VGND during that wake. A plain header that switches on at once draws the domain's charge in a surge, just as the
+domain's logic passes through its metastable window and draws crowbar current of its own. Artrise splits the wake
+into three steps, as in "A Three-Step Power-Gating Turn-on Technique for Controlling Ground Bounce Noise"
+(Section 3):
+
+#. PRE_BOOST. A small segment M1 (5 um) and the mirror-biased segment M2 charge VVDD quickly up to MS_START, about one
+   PMOS threshold, where the domain's logic is still off.
+#. NOISE_LIMIT. M2 alone (120 um, its gate a 1:60 copy of a 25 uA diode) carries the domain through the metastable
+   window at a limited current of about 1.5 mA, up to MS_END, one lvt nfet threshold below VDD.
+#. POST_BOOST. The large segment M3 (2500 um) closes the last millivolts to VDD, and ready rises two cycles later.
+
+Two continuous-time detectors with hysteresis mark MS_START and MS_END. A synchronous sequencer on the 250 MHz clock
+arms each step, ends it on its synchronised detector or on a cycle count, and raises ready. In ACTIVE only M3 holds
+VVDD, and in SLEEP every segment, the bias and the detectors are off.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDL
+     - supply
+     - 1.62 to 1.98 V
+     - die-side supply, shared with the neighbouring lane; source of all three segments
+   * - VGND
+     - supply
+     - 0 V
+     - die-side ground, shared with the neighbouring lane
+   * - VDDA
+     - supply
+     - VDDL
+     - supply of the bias, references and detectors; tied to VDDL at the macro's edge in every bench
+   * - VVDD
+     - output
+     - 0 V to VDDL
+     - virtual rail of the gated domain
+   * - iref
+     - input
+     - 10 uA into the pin
+     - reference current from its own supply; it flows in every state, sleep included
+   * - clk
+     - input
+     - CMOS, VDDL
+     - 250 MHz clock of the sequencer
+   * - rst_n
+     - input
+     - CMOS, VDDL
+     - asynchronous reset, active low, released through a two-flop synchroniser
+   * - wake
+     - input
+     - CMOS, VDDL
+     - 1 wakes the lane, 0 puts it to sleep; sampled on clk
+   * - ready
+     - output
+     - CMOS, VDDL
+     - 1 once VVDD is up; it is the domain's reset (active low) in every bench
+   * - timeout
+     - output
+     - CMOS, VDDL
+     - 1 when a step of the last wake ended on its cycle count instead of its detector
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDDL, VDDA
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 250 MHz, 100 ps edges through 50 ohm
+   * - iref
+     - 10 uA
+   * - Package, each of VDD and ground
+     - 0.217 ohm and 8.18 nH in series, 5.32 pF from the die node to board ground
+   * - Neighbouring lane
+     - 10 mA from VDDL to VGND
+   * - Gated domain
+     - 20 pF of cap_mim_m3_1 decoupling and a PRBS7 generator of sky130_fd_sc_hd cells at 250 MHz
+
+The corners of every figure below are tt (1.80 V, 27 C, typical R and C), ss (1.62 V, -40 C, high R and C) and ff
+(1.98 V, 85 C, low R and C).
+
+Results
+-------
+
+Every figure in this table comes from one run of ``.ci/run`` (``make test``, which runs ``signoff run`` on each
+configuration) on a clean clone of commit 7192b9d with an empty HOME, on 2026-12-24. Worst is the worst value
+over tt, ss and ff where the row applies. Margin is the distance to the limit as a share of the limit, or in
+the row's unit where the limit is zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Margin
+     - Source
+   * - Domain wakes, VVDD within 5%, PRBS correct
+     - at least 1
+     - 1
+     - every corner
+     - met
+     - extracted header and detectors, other blocks schematic
+   * - VGND peak-to-peak during wake-up
+     - at most 90 mV
+     - 25.8 mV
+     - ff
+     - 71%
+     - extracted header and detectors, other blocks schematic
+   * - VGND peak-to-peak, 20 mismatch seeds at tt
+     - at most 90 mV
+     - 21.2 mV
+     - tt
+     - 76%
+     - extracted header and detectors, other blocks schematic
+   * - VGND peak-to-peak, stretch row
+     - at most 50 mV
+     - 25.8 mV
+     - ff
+     - 48%
+     - extracted header and detectors, other blocks schematic
+   * - VDDL peak-to-peak during wake-up
+     - at most 150 mV
+     - 30.9 mV
+     - ff
+     - 79%
+     - extracted header and detectors, other blocks schematic
+   * - Wake edge to ready, VVDD within 5%
+     - at most 60 ns
+     - 46.6 ns
+     - ss
+     - 22%
+     - extracted header and detectors, other blocks schematic
+   * - VVDD dip during wake-up
+     - at most 20 mV
+     - 12.4 mV
+     - ff
+     - 38%
+     - extracted header and detectors, other blocks schematic
+   * - Header drop at 10 mA
+     - at most 36 mV
+     - 28.0 mV
+     - ss
+     - 22%
+     - extracted header with the drawn bus resistance
+   * - Sleep current from VDD
+     - at most 3 uA
+     - 0.81 uA
+     - ff
+     - 73%
+     - extracted header and detectors, other blocks schematic
+   * - Detector, reference and bias current during wake-up (mean)
+     - at most 200 uA
+     - 118 uA
+     - tt
+     - 41%
+     - extracted header and detectors, other blocks schematic
+   * - MS_END above MS_START
+     - at least 100 mV
+     - 170.8 mV
+     - ss
+     - 71%
+     - extracted detectors and references, bias schematic
+   * - MS_END above MS_START, 20 mismatch seeds at ss
+     - at least 100 mV
+     - 138.7 mV
+     - ss
+     - 39%
+     - extracted detectors and references, bias schematic
+   * - Model VGND peak-to-peak against the transistors
+     - at most 25%
+     - 24.5%
+     - ss
+     - 0.5 points
+     - model against the extracted transistors
+   * - Sequencer bench, failed checks
+     - 0
+     - 0
+     - RTL
+     - met
+     - RTL in Icarus
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - RTL
+     - met
+     - RTL in Icarus
+   * - Route violations of the sequencer
+     - 0
+     - 0
+     - flow
+     - met
+     - routed sequencer
+   * - Setup slack, slow corner, 5% derate
+     - at least 0 ns
+     - 0.163 ns
+     - ss, 1.60 V, -40 C
+     - 0.163 ns
+     - routed sequencer with its parasitics
+   * - Hold slack, slow corner, 5% derate
+     - at least 0 ns
+     - 0.637 ns
+     - ss, 1.60 V, -40 C
+     - 0.637 ns
+     - routed sequencer with its parasitics
+   * - Setup slack, fast corner, 5% derate
+     - at least 0 ns
+     - 1.340 ns
+     - ff, 1.95 V, -40 C
+     - 1.340 ns
+     - routed sequencer with its parasitics
+   * - Hold slack, fast corner, 5% derate
+     - at least 0 ns
+     - 0.155 ns
+     - ff, 1.95 V, -40 C
+     - 0.155 ns
+     - routed sequencer with its parasitics
+
+The bias row holds the mean VDDA current from the wake edge to ready. Its largest 5 ns mean is near 200 uA at ff
+for about 2 ns while the M2 boost runs. In the same run M1 carries at most 0.48 uA when VVDD crosses REF2 (ss)
+and at most 6.7 uA over 20 seeds at tt, against the project's 50 uA, and M2 settles within 3.44 ns of det_en at
+ss against 4 ns. The detectors' hysteresis is 33.8 to 43.8 mV. The wakes interrupted by a sleep or a reset in
+each step, and those that find VVDD part charged, keep VGND within 38.4 mV and VDDL within 47.0 mV, and every one
+of them wakes the domain.
+
+Two of the project's own budgets are missed and listed in signoff/pending. M2's current rises from 10% to 90% in
+1.89 ns at worst (ff) and M3's in 1.68 ns (ss), against 3 ns. Each has three recorded attempts in
+doc/design_notes.rst. The VGND row, which those budgets protect, holds with 71% margin.
+
+The drawn header passes its own configuration (signoff/header.toml) with SIGNOFF PASS. signoff/artrise.toml and
+signoff/detectors.toml end in SIGNOFF OPEN, with every open item in signoff/pending. In the detectors'
+configuration the trip_gap row stays open as a 'tool:' row, because signoff fails a row while a listed block (the
+bias, a schematic there by design) has no layout. The figure itself is met there (170.8 mV at ss).
+
+Main curves
+-----------
+
+.. image:: wake_corners.png
+
+A plain wake at tt, ss and ff on the transistors, with the header and detectors extracted, from ``make
+wake-corners`` (the wake bench through ``signoff sim`` at each corner's own temperature) at commit 715a101. Its
+analog circuit is that of this release, and the sequencer's count has since been made one-hot, cycle for cycle
+the same. M2 starts the wake within about 1 ns of det_en, M1 adds its
+ramped current once arm rises and is off again before VVDD reaches MS_END, and M3 takes over in POST_BOOST.
+The two large VGND events are M2's turn-on and the bias start pulse just before it. The steady ripple after
+the wake is the PRBS domain switching at 250 MHz.
+
+.. image:: compare_tt.png
+
+Artrise against an abrupt header (M3 alone, its gate switched by one strong inverter) and against a single
+header (M3 alone, its gate ramped by a weak driver sized for Artrise's worst wake time, 46.6 ns at ss), on the
+same package, neighbour, clock and domain, from ``make compare`` at commit 715a101 (doc/compare.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Header
+     - VGND p-p (mV)
+     - VDDL p-p (mV)
+     - VVDD dip (mV)
+     - Wake (ns)
+   * - tt
+     - Artrise
+     - 18.8
+     - 26.0
+     - 6.0
+     - 46.5
+   * - tt
+     - abrupt
+     - 904.7
+     - 901.0
+     - 1546.3
+     - 13.6
+   * - tt
+     - single ramp
+     - 28.5
+     - 28.5
+     - 35.0
+     - 36.7
+   * - ss
+     - Artrise
+     - 23.7
+     - 19.0
+     - 5.9
+     - 46.6
+   * - ss
+     - abrupt
+     - 586.3
+     - 621.7
+     - 1132.9
+     - 14.2
+   * - ss
+     - single ramp
+     - 27.2
+     - 27.7
+     - 32.7
+     - 46.6
+   * - ff
+     - Artrise
+     - 25.8
+     - 30.9
+     - 12.4
+     - 42.5
+   * - ff
+     - abrupt
+     - 1193.8
+     - 1108.8
+     - 1803.9
+     - 12.9
+   * - ff
+     - single ramp
+     - 24.8
+     - 28.0
+     - 28.1
+     - 29.0
+
+The abrupt header bounces VGND 25 to 48 times as much as Artrise. The single ramp, sized to the same worst wake
+time, holds VGND about as low as Artrise, but its current stops sharply once its gate crosses the conducting
+band, and VVDD then dips by 28 to 35 mV against the specification's 20 mV at every corner. A plain header has
+no ready, so its wake time is read as VVDD within 5% of VDD, which favours the references.
+
+.. image:: sweep_vdd.png
+.. image:: sweep_temp.png
+.. image:: sweep_neighbour_ma.png
+.. image:: sweep_package_nh.png
+.. image:: sweep_decap_pf.png
+
+The records too long for CI run on the Verilog-A model with the sequencer RTL (``make sweeps`` at commit a338fcb,
+doc/sweeps.rst). For supply and temperature the block benches run again at each point at tt and the model is
+fitted anew; the neighbour, package and decoupling sweeps reuse the fits at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Range
+     - VGND p-p (mV)
+     - VDDL p-p (mV)
+     - Wake (ns)
+   * - supply
+     - 1.62 to 1.98 V
+     - 18.8 to 29.8
+     - 25.4 to 33.1
+     - 42.4
+   * - temperature
+     - -40 to 85 C
+     - 22.0 to 23.4
+     - 26.6 to 31.0
+     - 42.4
+   * - neighbour current
+     - 0 to 20 mA
+     - 18.8 to 52.5
+     - 22.2 to 61.4
+     - 42.4
+   * - package inductance
+     - 5.73 to 10.63 nH
+     - 23.1 to 24.4
+     - 22.5 to 28.1
+     - 42.4
+   * - decoupling
+     - 10 to 40 pF
+     - 20.8 to 26.3
+     - 28.1 to 32.7
+     - 34.4 to 62.4
+
+The wake time moves in whole clock periods, so it reads 42.4 ns over the supply and temperature sweeps on the
+model, where the transistors need one period more at tt (46.5 ns). With 40 pF of decoupling the wake takes
+62.4 ns, over the specification's 60 ns, because M2's limited current charges twice the charge; the
+specification's domain has 20 pF. With no neighbour current the package tank loses its damping. There the model
+reads 52.5 mV of VGND, and one transistor wake at tt read 30.7 mV (a scratch run with the neighbour resistor
+removed, doc/design_notes.rst), so the model reads high off its fitted point.
+
+Sequencer
+---------
+
+The sequencer (rtl/artrise_fsm.sv) has five states. Every output is a flop loaded from the decode of the next state,
+and both detector outputs pass a two-flop synchroniser, so a step ends two to three cycles after its detector trips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - det_en
+     - nl_on
+     - arm
+     - post_on
+     - ready
+     - Leaves on
+   * - SLEEP
+     - 0, or 1 for two cycles after wake falls
+     - 0
+     - 0
+     - 0
+     - 0
+     - wake, once the two-cycle tail has run out
+   * - PRE_BOOST
+     - 1
+     - 1
+     - 1 from the second cycle
+     - 0
+     - 0
+     - MS_START or MS_END seen, or 10 cycles (timeout)
+   * - NOISE_LIMIT
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - MS_END seen, or 12 cycles (timeout)
+   * - POST_BOOST
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 2 cycles
+   * - ACTIVE
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - wake low
+
+A low wake in any step takes the sequencer back to SLEEP, where det_en stays high for two more cycles so that the
+segments ramp off on a live bias. The timeout flag is cleared at the start of each wake and set when PRE_BOOST or
+NOISE_LIMIT ends on its count. At 250 MHz the counts are 40 ns for PRE_BOOST and 48 ns for NOISE_LIMIT, well past
+the detectors' trips at every corner. A wake that ends on both counts enters ACTIVE after 24 cycles (96 ns).
+
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd at 250 MHz (doc/flow.rst). It routes with
+no violation and meets setup and hold at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty with
+a 5% derate (figures in the results table). wake must come from a register on the rising edge of clk and
+arrive within 1.2 ns of it.
+
+Layout
+------
+
+The header and the three detector blocks are drawn, one Magic script a block under layout/, and pass DRC and
+LVS in ``signoff run`` on signoff/header.toml and signoff/detectors.toml. The drivers, the bias and the domain are
+schematics with junction areas and estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Matching and wells
+   * - header
+     - 2162 um\ :sup:`2`
+     - M3 as five 25-finger arrays under interleaved VDDL and VVDD combs on metal2 to metal4, M2's 60 fingers
+       on their gate bus, M1, guard rings on VDDL. The drawn buses come to 0.404 ohm a side at the
+       high-resistance corner, the figure that the core netlist carries.
+   * - cmp_hyst
+     - 271 um\ :sup:`2`
+     - input pair as a common centroid with dummies at both ends, load and its copies side by side with end
+       dummies, every well tapped
+   * - ref_end
+     - 254 um\ :sup:`2`
+     - the lvt diode in its own p-well, tied to its source, inside a deep n-well on VDDA
+   * - ref_start
+     - 24 um\ :sup:`2`
+     - the pfet diode in a tapped n-well
+   * - sequencer
+     - 59.2 um x 59.2 um die, 1718 um\ :sup:`2` of cells
+     - stock flow on sky130hd (doc/flow.rst)
+
+.. image:: header.png
+.. image:: cmp_hyst.png
+.. image:: ref_end.png
+.. image:: ref_start.png
+
+Integration
+-----------
+
+- iref must flow in every state, sleep included, from a supply of its own. The mirror's gates then never have to be
+  recharged from 10 uA at a wake. Its 10 uA is not part of the sleep current.
+- VDDA is the sense block's supply. Every bench ties it to VDDL at the macro's edge, and no other supply was run.
+  M2's gate diode sits on VDDA while M2's source is VDDL, so the two must stay together.
+- The clock must run whenever wake may change, and for two cycles after wake falls. Only the sequencer's registers
+  see it in the core. In the benches the same clock also feeds the domain through a clock buffer on VVDD.
+- ready is the domain's reset. The domain must not start until ready is high, and it must treat VVDD as lost once
+  wake falls.
+- While the lane sleeps, its inputs must be held at VGND or isolated, because VVDD floats down to VGND through the
+  domain's own leakage. The benches hold the domain's clock and reset low in sleep.
+- timeout is for test and status only. A wake that ends on its counts still completes, with higher bounce.
+
+Not run
+-------
+
+The following was not run, or runs only in part:
+
+- The sf and fs corners and the crossings of supply and temperature run only in ``make crossings``
+  (doc/crossings.rst), outside CI. At fs, 85 C the MS_START tail leaves saturation and the bias settles in 3.15
+  to 3.33 ns against its 3 ns budget; both stay open in signoff/pending.
+- The seg_driver, bias and domain are not drawn. They run as schematics with junction areas and estimated wire
+  loads, so signoff calls the rows of the whole circuit "met on the schematic".
+- Extraction is of capacitance only. The header's bus resistance is computed from the drawn geometry, and no
+  inductance is extracted.
+- Mismatch runs 20 fixed seeds, at tt for VGND and M1's hand-off and at ss for the trip gap.
+- VDDA was never run apart from VDDL.
+- The flow's ``make lvs`` fails as installed and is not run. The routed sequencer was not simulated with its
+  parasitics in the wake bench, which runs the RTL through d_cosim.
+- The sweeps run on the model alone, with one transistor check (0 mA of neighbour current at tt).
+- ngspice's devices are silent in a transient, so no noise of the detectors or the bias is in any figure.
+- The model's fitted hysteresis (84 to 270 mV) is not the detectors' hysteresis (31 to 47 mV on the trip
+  bench). It stands for the slower falling trip, which no wake uses.

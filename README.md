@@ -32,8 +32,11 @@ Ground Bounce Noise" (ISLPED 2010), Section 3.
 
 ## Results
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins, operating conditions, the results with their
+margins and sources, the main curves, the layouts, the sequencer and the integration notes.
+
 Every figure below comes from one run of `.ci/run` (which calls `make test`, and so `signoff run` on each
-configuration) on a clean clone at commit c056b99 on 2026-12-24, with an empty HOME. It took 24 min 19 s on 8
+configuration) on a clean clone at commit 7192b9d on 2026-12-24, with an empty HOME. It took 33 min 42 s on 8
 cores. In that run the header, cmp_hyst, ref_start and ref_end are simulated extracted from their layouts, and the
 drivers, bias and domain as schematics with junction areas and estimated wire loads, which is why signoff calls the
 rows of the whole circuit "met on the schematic". Worst is the worst value over tt (1.80 V, 27 C), ss (1.62 V,
@@ -54,25 +57,39 @@ rows of the whole circuit "met on the schematic". Worst is the worst value over 
 | MS_END above MS_START | at least 100 mV | 170.8 mV | ss | detectors extracted, bias schematic | met |
 | MS_END above MS_START, 20 mismatch seeds | at least 100 mV | 138.7 mV | ss | detectors extracted, bias schematic | met |
 | VGND peak-to-peak, stretch | at most 50 mV | 25.8 mV | ff | header and detectors extracted | met (stretch) |
+| model VGND peak-to-peak against the extracted transistors | at most 25% | 24.5% | ss | Verilog-A model, header and detectors extracted | met |
 | sequencer testbench failures | 0 | 0 | RTL | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | RTL | | met |
-| model against extracted transistors | at most 25% | | | | not built |
-| sequencer through the stock flow | no violation, no negative slack | | | | not built |
+| sequencer route violations (stock flow) | 0 | 0 | sky130hd | routed | met |
+| setup and hold slack at slow, 5% derate | at least 0 ns | 0.163 and 0.637 ns | ss, 1.60 V, -40 C | routed, with parasitics | met |
+| setup and hold slack at fast, 5% derate | at least 0 ns | 1.340 and 0.155 ns | ff, 1.95 V, -40 C | routed, with parasitics | met |
 
 The bias_current row holds the mean VDDA current from the wake edge to ready. The wake bench also prints its
-largest 5 ns mean (bias_peak_ua), which is near 200 uA at ff for about 2 ns while the boost runs. Of the project's
-own rows, the M1 current at REF2 is 0.48 uA at worst (ss) and 6.7 uA over 20 seeds at tt against 50 uA, and M2
+largest 5 ns mean (bias_peak_ua), which is 201 uA at ff for about 2 ns while the boost runs. Of the project's own
+rows, the M1 current at REF2 is 0.48 uA at worst (ss) and 6.7 uA over 20 seeds at tt against 50 uA, and M2
 settles in 3.44 ns at ss against 4 ns. The current rise of M2 (1.89 ns, ff) and of M3 (1.68 ns, ss) stays under the
-3 ns budget and is listed in signoff/pending with its reason. The drawn detectors with their references pass DRC,
-LVS and extraction in signoff/detectors.toml, and their trip_gap row stays open there as a 'tool:' row, because
-signoff fails every row while the bias, which that configuration keeps as a schematic, has no layout. The crossing
-runs (doc/crossings.rst) met every binding row and list what stays open at fs, 85 C.
+3 ns budget after three recorded attempts each, and both are listed in signoff/pending with their reasons. The
+model's agreement at ss has only 0.5 points of margin; doc/model.rst and doc/design_notes.rst say why. All four
+planted faults (M3 at minimum length, ref_end without its deep n-well, the REF2 sink with four fingers, the reset
+synchroniser cleared to its released level) were caught in that run. The drawn detectors with their references
+pass DRC, LVS and extraction in signoff/detectors.toml, and their trip_gap row stays open there as a 'tool:' row,
+because signoff fails every row while the bias, which that configuration keeps as a schematic, has no layout. The
+crossing runs (doc/crossings.rst) met every binding row and list what stays open at fs, 85 C.
 
 ![VVDD, VGND and VDDL during a wake at typical](doc/wake_tt.png)
 
-The plot comes from `make wake` (`signoff sim signoff/artrise.toml wake --corner tt`), and was made on the schematic before the layouts and M1's time limit; it has not been remade since. VGND and
-VDDL are shown about their means. The spike near 23 ns is M2 turning on, and the steady ripple after the wake is the
-PRBS domain switching at 250 MHz.
+The plot is what `make wake` draws from one extracted wake at tt (`signoff sim signoff/artrise.toml wake --corner tt`
+at 27 C with no interruption), from the record that `make wake-corners` wrote at commit 715a101, whose analog
+circuit is that of the run above. VGND and VDDL
+are shown about their means. The spike near 23 ns is M2 turning on behind the bias start pulse, and the steady
+ripple after the wake is the PRBS domain switching at 250 MHz. doc/wake_corners.png shows the same wake at tt, ss
+and ff with the segment currents.
+
+Beyond CI, `make compare` sets Artrise beside an abrupt header and a single slow-ramp header (doc/compare.rst):
+the abrupt header bounces VGND 25 to 48 times as much, and the single ramp, sized for the same worst wake time,
+holds VGND as low but dips VVDD by 28 to 35 mV against the 20 mV row. `make sweeps` runs the model over supply,
+temperature, neighbour current, package inductance and decoupling (doc/sweeps.rst); with 40 pF of decoupling the
+wake takes 62.4 ns, over the 60 ns row, which is written for the 20 pF domain.
 
 ## Layout
 
