@@ -30,7 +30,7 @@ let i_m3 = @m.xrep.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xrep.xm3b.msky130_fd_p
 let i_hdr = @r.xcore.rbd[i]
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat wake clk ready det_en ms_start ms_end ref2 vvdd vgnd vddl prbs i_vdda i_m1 i_m2 i_m3 i_hdr
+wrdata wake.dat wake clk ready det_en post_on ms_start ms_end ref2 vvdd vgnd vddl prbs i_vdda i_m1 i_m2 i_m3 i_hdr
 
 * the timeout flag at the end of the run
 meas tran timeout_v find timeout at=279n

@@ -27,7 +27,7 @@ from measure.waveform import (
 )
 
 COLUMNS = (
-    "time", "wake", "clk", "ready", "det_en", "ms_start", "ms_end", "ref2",
+    "time", "wake", "clk", "ready", "det_en", "post_on", "ms_start", "ms_end", "ref2",
     "vvdd", "vgnd", "vddl", "prbs", "i_vdda", "i_m1", "i_m2", "i_m3", "i_hdr",
 )
 AFTER_READY = 20e-9
@@ -111,12 +111,14 @@ def measure(table, vdd):
             figures["bias_peak_ua"] = 1e6 * peak_mean(
                 t, table["i_vdda"], BIAS_WINDOW, start, bias_stop)
 
-    # header current slope
+    # current slopes of the header and of the whole lane (header and VDDA)
     if stop - start >= 2 * SLOPE_WINDOW:
         figures["hdr_didt_ma_ns"] = 1e-6 * peak_slope(
             t, table["i_hdr"], SLOPE_WINDOW, start, stop)
+        figures["lane_didt_ma_ns"] = 1e-6 * peak_slope(
+            t, table["i_hdr"] + table["i_vdda"], SLOPE_WINDOW, start, stop)
     else:
-        notes.append("window too short for the header current slope")
+        notes.append("window too short for the current slopes")
 
     # noise-limit segment settling
     _, m2_window = clip(t, table["i_m2"], start, stop)
@@ -128,17 +130,27 @@ def measure(table, vdd):
             figures["m2_settle_ns"] = 1e9 * (reached - det_edge)
 
     # segment current edges
+    # M3 is timed over its takeover only, from post_on to ready, because after ready it
+    # carries the domain's switching current and would time the domain's edges instead
+    post_edge = first_crossing(t, table["post_on"], half, "rising", after=start)
+    takeover = None
+    if post_edge is not None and ready_time is not None and ready_time > post_edge:
+        takeover = (post_edge, ready_time)
+    else:
+        notes.append("no post_on edge before ready, so M3's rise is not measured")
     edges = (
-        ("i1_rise_ns", "i_m1", rise_time),
-        ("i1_fall_ns", "i_m1", fall_time),
-        ("i2_rise_ns", "i_m2", rise_time),
-        ("i3_rise_ns", "i_m3", rise_time),
+        ("i1_rise_ns", "i_m1", rise_time, (start, stop)),
+        ("i1_fall_ns", "i_m1", fall_time, (start, stop)),
+        ("i2_rise_ns", "i_m2", rise_time, (start, stop)),
+        ("i3_rise_ns", "i_m3", rise_time, takeover),
     )
-    for name, column, edge_time in edges:
-        _, window = clip(t, table[column], start, stop)
+    for name, column, edge_time, window_limits in edges:
+        if window_limits is None:
+            continue
+        _, window = clip(t, table[column], *window_limits)
         if window.max() < SEGMENT_FLOOR:
             continue
-        duration = edge_time(t, table[column], start, stop)
+        duration = edge_time(t, table[column], *window_limits)
         if duration is not None:
             figures[name] = 1e9 * duration
 

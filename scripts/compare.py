@@ -48,7 +48,7 @@ WIDTH_RANGE = (0.42, 8.0)
 SEARCH_STEPS = 4
 
 # columns of a wake record that a plain header has no signal for
-ABSENT = ("det_en", "ms_start", "ms_end", "ref2", "i_vdda", "i_m1", "i_m2")
+ABSENT = ("det_en", "post_on", "ms_start", "ms_end", "ref2", "i_vdda", "i_m1", "i_m2")
 
 
 class NotSettled(WaveformError):

@@ -28,7 +28,7 @@ def synthetic_wake(ready_at=58.0, rail_full_at=50.0, end=200.0, m1_height=1e-3,
                    m1_off_at=30.0, ref2_level=1.4, rail_droop_at=None, bits=None):
     """A wake record with known figures, on an uneven time grid.
 
-    Wake rises at 20 ns and det_en at 22 ns. M2 ramps to 1.5 mA from 22 to 26 ns, M1
+    Wake rises at 20 ns, det_en at 22 ns and post_on at 49 ns. M2 ramps to 1.5 mA from 22 to 26 ns, M1
     to 1 mA from 24 to 28 ns and off in 5 ns from m1_off_at, M3 to 5 mA from 50 to 53 ns.
     VVDD - VGND ramps from 22 ns to full at rail_full_at and dips 12 mV at 55 ns.
     REF2 holds ref2_level. ms_end rises at 33 ns, ready at ready_at.
@@ -43,6 +43,7 @@ def synthetic_wake(ready_at=58.0, rail_full_at=50.0, end=200.0, m1_height=1e-3,
     columns = {"time": t}
     columns["wake"] = edge(20.0)
     columns["det_en"] = edge(22.0)
+    columns["post_on"] = edge(49.0)
     columns["ms_start"] = edge(29.0)
     columns["ms_end"] = edge(33.0)
     columns["ref2"] = np.full_like(t, ref2_level)
@@ -171,6 +172,75 @@ def test_header_slope_is_smoothed_over_half_a_nanosecond():
     # a 0.1 ns step of 1 mA reads as 1 mA over the 0.5 ns window, not 10 mA/ns
     columns = header_edges(0.1, 10.0, 1e-3)
     assert figures_of(columns)["hdr_didt_ma_ns"] == pytest.approx(2.0, rel=0.03)
+
+
+def lane_edges(header_ma_ns, vdda_ma_ns):
+    """Header and VDDA currents that ramp at the given slopes from 30 to 32 ns, VDDA quiet otherwise."""
+    columns = synthetic_wake()
+    t = columns["time"]
+    columns["i_hdr"] = 1e-3 * ramp(t, [0, 30, 32, 200], [1, 1, 1 + 2 * header_ma_ns, 1 + 2 * header_ma_ns])
+    columns["i_vdda"] = 1e-3 * ramp(t, [0, 30, 32, 200], [0.5, 0.5, 0.5 + 2 * vdda_ma_ns, 0.5 + 2 * vdda_ma_ns])
+    return columns
+
+
+@pytest.mark.parametrize("header, vdda", [(0.3, 0.1), (0.1, 0.3)])
+def test_lane_slope_adds_the_vdda_current(header, vdda):
+    figures = figures_of(lane_edges(header, vdda))
+    assert figures["lane_didt_ma_ns"] == pytest.approx(header + vdda, rel=0.01)
+    assert figures["hdr_didt_ma_ns"] == pytest.approx(header, rel=0.01)
+
+
+def test_lane_slope_keeps_the_sign_of_each_current():
+    # the bias falling while the header rises is a smaller change of the lane's current
+    figures = figures_of(lane_edges(0.4, -0.1))
+    assert figures["lane_didt_ma_ns"] == pytest.approx(0.3, rel=0.01)
+    figures = figures_of(lane_edges(-0.4, -0.1))
+    assert figures["lane_didt_ma_ns"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_lane_slope_of_a_vdda_step_is_smoothed():
+    # a 0.4 mA step of the bias in 0.05 ns reads as 0.4 mA over the 0.5 ns window
+    columns = lane_edges(0.0, 0.0)
+    columns["i_vdda"] = columns["i_vdda"] + 0.4e-3 * ramp(columns["time"], [0, 35, 35.05, 200], [0, 0, 1, 1])
+    assert figures_of(columns)["lane_didt_ma_ns"] == pytest.approx(0.8, rel=0.03)
+
+
+@pytest.mark.parametrize("rise_ns", [3.0, 6.0])
+def test_m3_rise_over_its_takeover(rise_ns):
+    columns = synthetic_wake(ready_at=62.0)
+    columns["i_m3"] = 5e-3 * ramp(columns["time"], [0, 50, 50 + rise_ns, 200], [0, 0, 1, 1])
+    assert figures_of(columns)["i3_rise_ns"] == pytest.approx(0.8 * rise_ns, abs=0.01)
+
+
+def test_m3_rise_ignores_the_domain_after_ready():
+    # the domain's first edge after ready is larger and far faster than the takeover
+    columns = synthetic_wake()
+    columns["i_m3"] = columns["i_m3"] + 8e-3 * ramp(columns["time"], [0, 62, 62.2, 62.4, 200], [0, 0, 1, 0, 0])
+    assert figures_of(columns)["i3_rise_ns"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_m3_rise_starts_at_post_on():
+    columns = synthetic_wake()
+    columns["i_m3"] = columns["i_m3"] + 8e-3 * ramp(columns["time"], [0, 40, 40.2, 40.4, 200], [0, 0, 1, 0, 0])
+    assert figures_of(columns)["i3_rise_ns"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_no_post_on_edge_prints_no_m3_rise():
+    columns = synthetic_wake()
+    columns["post_on"] = np.zeros_like(columns["time"])
+    figures = figures_of(columns)
+    assert "i3_rise_ns" not in figures
+    assert "i2_rise_ns" in figures
+
+
+def test_missing_post_on_column_fails(tmp_path):
+    columns = synthetic_wake()
+    del columns["post_on"]
+    record = write_record(tmp_path / "wake.dat", columns)
+    result = run_wake("--file", str(record), "--vdd", "1.8")
+    assert result.returncode == 1
+    assert "post_on" in result.stderr
+    assert result.stdout == ""
 
 
 @pytest.mark.parametrize("first, second", [(500e-6, 300e-6), (300e-6, 500e-6)])
