@@ -427,3 +427,20 @@ bench (21 fF and 15 fF at ss) aligned the model's bias wake with the transistors
 read 25.6% at tt, 10.2% at ss and 16.8% at ff. With that load alone M2 then turned on about 0.4 ns ahead of the
 transistors at tt, so the loads are left out until every part loads its inputs, and the agreement at tt and ss
 stays within 2% of the 25% row.
+
+The drawn driver ends M1 later than its schematic
+-------------------------------------------------
+
+In a scratch bench of the segment driver alone (arm rising through a buf_1, 1 pF on g1 and 5 pF on g3, late
+read at 0.8 V), late rose 6.58, 9.30 and 5.52 ns after arm on the schematic at tt, ss and ff, and 7.45, 10.71
+and 6.15 ns on the netlist extracted from layout/seg_driver.tcl. The devices extract as drawn: the extracted
+netlist without its wiring capacitances reads 6.58 and 9.30 ns at tt and ss. The wiring on tn, 4.9 fF, counts
+most, because the ramp capacitor's gate capacitance falls as tn nears the nfet threshold, and 4.9 fF added to
+the schematic alone gives 6.94 and 9.80 ns. The loads on ta, tb and arm make up the rest. The time limit was
+left as drawn. Once the lane's benches run the drawn driver, the M1 current at REF2 at ss shows whether M1 is
+still off by REF2.
+
+Magic extracts the discharge resistor as sky130_fd_pr__res_high_po_0p35. The kit's combined models, which signoff
+loads, define that as res_high_po with w = 0.35, so it simulates as the schematic's device. The older
+libs.tech/ngspice/sky130.lib.spice carries its own fit of the 0.35 um resistor, about 13% higher from -40 C to
+85 C, so the extracted netlist gives a different time limit if it is simulated outside signoff with that library.
