@@ -444,3 +444,17 @@ Magic extracts the discharge resistor as sky130_fd_pr__res_high_po_0p35. The kit
 loads, define that as res_high_po with w = 0.35, so it simulates as the schematic's device. The older
 libs.tech/ngspice/sky130.lib.spice carries its own fit of the 0.35 um resistor, about 13% higher from -40 C to
 85 C, so the extracted netlist gives a different time limit if it is simulated outside signoff with that library.
+
+With the drawn driver in the lane (``signoff sim`` wake at 2ab0037 with the segment driver's layout key), the M1
+current at REF2 reads 2.6 uA at tt, 9.2 uA at ss, 3.2 uA at ff and 27.3 uA at ss, 85 C, against 50 uA. M1 is
+still off by REF2 at every corner of the configuration.
+
+M3's rise read the domain's edges after ready
+---------------------------------------------
+
+The figure i3_rise_ns took M3's peak over a window that ran 20 ns past ready, where M3 carries the domain's
+switching current, so at ff it timed the domain's edges (0.44 ns at fs, 85 C). It now reads M3's current from
+post_on until ready, its takeover of the last millivolts from M2. On the same circuit the takeover rises in
+1.75 ns at tt, 1.68 ns at ss and 1.71 ns at ff (``signoff sim`` wake at each corner, drawn driver), a pulse of
+about 0.3 mA that puts the 0.3 pC of the last 15 mV on the decap. The figure did not move with the window, so the
+three earlier attempts stand as they were recorded, and m3_current_rise carries them as out of reach.
