@@ -427,3 +427,42 @@ bench (21 fF and 15 fF at ss) aligned the model's bias wake with the transistors
 read 25.6% at tt, 10.2% at ss and 16.8% at ff. With that load alone M2 then turned on about 0.4 ns ahead of the
 transistors at tt, so the loads are left out until every part loads its inputs, and the agreement at tt and ss
 stays within 2% of the 25% row.
+
+The MS_START tail at fs, 85 C
+-----------------------------
+
+At fs, 85 C, 1.62 V REF1 sits near 0.55 V at the trip, the lvt pair takes 0.50 V of Vgs at 7 uA a side, and the
+tail node is left at about 74 mV. The 3/0.25 tail on the iref line needs 118 mV there, because the line's gate
+voltage is 0.78 V and a copy's Vdsat is that voltage less the copy's own threshold, whatever its width. The trip
+bench read -45 mV of headroom at 1.62 V and -37 mV at 1.98 V, and the bias settled in 3.15 and 3.33 ns. Three
+attempts followed. The figures come from ``signoff sim`` of the trip bench at tt, ss and ff, and at crossings
+written into build/x.toml as scripts/crossings.py writes them.
+
+The first attempt gave the tail its own line. A 1/0.5 pfet copy of the REF1 source line fed 5 uA into a 6/0.25
+diode in weak inversion, the tail was an 18/0.25 copy of it, and the line rested on the iref line in sleep. The
+copy's Vdsat fell to 70 mV and the headroom at fs, 85 C, 1.62 V rose to +10.6 mV, 55.6 mV more than before. The
+trip gap at ss held at 169.0 mV and the smaller hysteresis at 33.8 mV, but the bias settled in 3.39 ns at ss
+against 3 ns. The diode pulled its line 56 mV below its final value before the REF1 source line, which starts from
+VDDA, delivered any current, and the line then took over a nanosecond to recover. A line in weak inversion moves
+its copy's current by 5% for about 1.4 mV at -40 C, so every disturbance of it shows in the settling figure. It was
+not kept.
+
+The second attempt fed the same kind of line from VDDA through a high_po resistor switched by det_en, so that its
+current flows from the first instant. These were transients of the trip bench's circuit to 60 ns outside signoff,
+not trip runs. The line now reached its level within 0.5 ns, but the tail node's rise behind REF1 coupled through
+the wide copy's drain overlap and lifted the line by about 9 mV, and the copy in weak inversion at L = 0.25
+followed REF1's start overshoot through its drain voltage. Over diode and copy sizes from 2/6 to 12/18 um, at L =
+0.25, 0.35, 0.5 and 1 um, with line currents of 5 to 10 uA and up to 200 fF on the line, the tail settled in 3.1 to
+7.6 ns at ss. A wider diode lowered Vdsat but slowed the line, and a longer one raised Vdsat. It was not kept.
+
+The third attempt keeps the tail on the iref line and shortens the copy to L = 0.18, whose threshold is about 55 mV
+above the 0.5 um unit's at fs, 85 C, so its Vdsat falls to about 100 mV. At 3/0.18 the headroom reads -28.4 mV at
+fs, 85 C, 1.62 V and -20.0 mV at 1.98 V, 16.5 mV more than before. The bias settles in 3.14 and 2.99 ns there, and
+in 1.73, 2.48 and 2.49 ns at tt, ss and ff (2.92 ns at ff before). The trip gap is 169.8 mV at ss, the hysteresis
+stays at 33.8 to 46.1 mV, and the headroom is 24.7 mV at ff and 134.9 mV at tt. A 2/0.18 copy, about 11 uA, gives
+-11.5 and -2.2 mV at fs, 85 C, but it slows the settling there to 3.23 and 4.11 ns, and the smaller tail current
+takes the MS_START hysteresis to 49.4 mV at ss, 85 C, 1.98 V against the 50 mV row. At sf, -40 C the trip gap reads
+196.1 mV at 1.62 V and 548.5 mV at 1.98 V, as before. Over 20 mismatch seeds at ss the smallest trip gap is 137.7
+mV (138.7 mV before), and the enable bench at ss reads no false edges. The 3/0.18 copy is kept. About 33 mV of the
+50 mV still missing at fs, 85 C would need the own line of the first attempt with a start-up that holds the line
+within a millivolt or two, or a wider pair, which changes both detectors and their layout.

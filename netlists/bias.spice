@@ -17,11 +17,12 @@ xdi iref iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 p
 * detector tails
 * The drain-side switches keep each mirror gate on the line in sleep, so only the drain moves
 * when det_en rises.
-* 3/0.25, one finger, 14 to 18 uA (tails budget 40 uA): at this length the threshold is higher,
-* so on the line's gate voltage Vdsat falls to about 115 mV at 85 C (150 mV for the 0.5 um
-* unit) and the tail stays saturated with REF1 at 0.55 V at ff. Shorter lengths lose so much
-* output resistance that REF1's start overshoot holds the tail current outside 5% past 3 ns at ss.
-xts ts iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/0.18, one finger, 11 to 19 uA (tails budget 40 uA). A copy's Vdsat is the line's gate
+* voltage less its own threshold, and at 0.18 um the threshold is about 55 mV above the 0.5 um
+* unit's, so Vdsat falls to about 100 mV at 85 C. At fs, 85 C REF1 is only about 0.55 V and
+* the tail still sits some 20 to 30 mV in triode there. A 2 um copy gains another 17 mV at fs,
+* but the smaller tail current takes MS_START's hysteresis to 49.4 mV at ss, 85 C, 1.98 V.
+xts ts iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 6 um switch drops about 2 mV, which the ms_start tail cannot spare at low REF1
 xss tail_start det_en ts VGND sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * four unit fingers, 20 uA; REF2 leaves the ms_end tail ample headroom
