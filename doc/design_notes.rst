@@ -497,3 +497,13 @@ takes the MS_START hysteresis to 49.4 mV at ss, 85 C, 1.98 V against the 50 mV r
 mV (138.7 mV before), and the enable bench at ss reads no false edges. The 3/0.18 copy is kept. About 33 mV of the
 50 mV still missing at fs, 85 C would need the own line of the first attempt with a start-up that holds the line
 within a millivolt or two, or a wider pair, which changes both detectors and their layout.
+
+The smallest hysteresis missed 30 mV over mismatch
+--------------------------------------------------
+
+Over 20 mismatch seeds at ss the trip bench read MS_END's hysteresis as low as 29.9 mV (``signoff sim`` trip at ss
+with 20 samples, at 7b7c177), against the 30 mV of hysteresis_low, whose 33.8 mV at the nominal point had hidden
+the spread of about 2 mV sigma. The hysteresis copy xhm in cmp_hyst went from 2.8 to 3.1 um, drawn and
+extracted. The smallest hysteresis over the same seeds is now 31.2 mV, and the nominal figures read 35.1 mV at ss
+and 44.5 mV (the larger of the two detectors) at ff. At the ss, 1.98 V, 85 C crossing the larger hysteresis is
+48.1 mV against the 50 mV of hysteresis_high. A copy of 2.9 um gave only 30.4 mV over the seeds.

@@ -18,9 +18,9 @@ xlo oa mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.
 
 * hysteresis
 * While out is low a third copy of the load nearly doubles the pull-up on oa, so the rising trip
-* needs the pair split about 1.9:1; the falling trip stays at inn. 2.8 um rather than 3 um
-* centres the extracted hysteresis over the crossings (31 to 47 mV against 30 to 50 mV).
-xhm hx mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* needs the pair split about 1.9:1; the falling trip stays at inn. 3.1 um lifts the smallest
+* hysteresis over 20 seeds at ss to 31 mV and keeps the largest at the crossings near 48 mV.
+xhm hx mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.1 l=0.5 ad=0.899 as=0.899 pd=6.78 ps=6.78
 * minimum lvt switch, driven by out. Its source sits near the inverter's switching point, which
 * was 0.67 V at sf, -40 C, 1.62 V with a pfet_01v8 inverter; a minimum pfet_01v8 switch barely
 * conducted there and cut the copy's current, so the hysteresis followed the corner as well as kT/q.
