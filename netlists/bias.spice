@@ -71,12 +71,113 @@ xe11 ref1 dp_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 xe12 ref2 dp VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * M2 gate diode
-* 2/0.25 matches one 2 um finger of M2 (60 fingers), so 25 uA here gives 1.5 mA in M2
+* M2's gate moves in two phases. Three charge-sharing steps carry it across the dead band, where
+* M2 does not yet conduct, and the diode's sinks then switch on along a delay line, each step
+* smoothed by the diode's pole, so that M2's current ramps up rather than steps.
+* 10 um in five 2 um fingers, the 2/0.25 of one M2 finger (60 fingers), so 125 uA here gives
+* 1.5 mA in M2; at 125 uA the pole of the diode and M2's 0.25 pF gate is near 0.3 ns
 xdm vbp_nl vbp_nl VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* five unit fingers, 25 uA (vbp_nl budget)
-xvm vm iref VGND VGND sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=5 ad=0.58 as=1.16 pd=5.16 ps=10.32
-* 4 um switch: vbp_nl sits only 0.34 V above VGND at ss, so the stack must drop little
-xvs vbp_nl nl_on vm VGND sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbd vbp_nl vbp_nl VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* diode sinks
+* six groups of unit fingers, 125 uA in all, each behind its own switch on a tap of the ramp line;
+* switches at about 0.8 um per uA, because vbp_nl sits only 0.33 V above VGND at ss
+* eight unit fingers, 40 uA from nl_on itself: at ss the steps leave M2's gate some 0.25 V short
+* of conduction, and 20 uA here left m2_settle at 4.13 ns
+xs0m s0 iref VGND VGND sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xs0s vbp_nl nl_on s0 VGND sky130_fd_pr__nfet_01v8 w=6.4 l=0.18 ad=1.856 as=1.856 pd=13.38 ps=13.38
+* four unit fingers each, 20 uA on taps 1 to 3
+xs1m s1 iref VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xs1s vbp_nl t1 s1 VGND sky130_fd_pr__nfet_01v8 w=3.2 l=0.18 ad=0.928 as=0.928 pd=7.38 ps=7.38
+xs2m s2 iref VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xs2s vbp_nl t2 s2 VGND sky130_fd_pr__nfet_01v8 w=3.2 l=0.18 ad=0.928 as=0.928 pd=7.38 ps=7.38
+xs3m s3 iref VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xs3s vbp_nl t3 s3 VGND sky130_fd_pr__nfet_01v8 w=3.2 l=0.18 ad=0.928 as=0.928 pd=7.38 ps=7.38
+* three unit fingers, 15 uA on tap 4, and two, the last 10 uA, on tap 5: the sum reaches 90%
+* at tap 4, so the last tap adds no settling time
+xs4m s4 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xs4s vbp_nl t4 s4 VGND sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.78 ps=5.78
+xs5m s5 iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xs5s vbp_nl t5 s5 VGND sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 ad=0.464 as=0.464 pd=3.98 ps=3.98
+
+* ramp line
+* Each tap follows the one before by one starved edge in either direction, so the sinks step up
+* after nl_on rises and step down again, in the same order, after it falls. On the way up the inner
+* node falls through a unit finger on the mirror line, so the step is C V / I with I fixed by iref
+* and V the drop to a mid-supply threshold; it grows with VDDA, so the ramp runs longer at ff than
+* at ss. On the way down a long pfet starves the inner node's rise.
+* stage 1: three unit fingers starve the fall, 15 uA; 0.42/4 starves the rise
+xl1a q1 nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1b u1 nl_on q1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1c u1 nl_on v1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1d v1 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl1e t1 u1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl1f t1 u1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stages 2 to 5 as stage 1
+xl2a q2 t1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2b u2 t1 q2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2c u2 t1 v2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2d v2 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl2e t2 u2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl2f t2 u2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3a q3 t2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3b u3 t2 q3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3c u3 t2 v3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3d v3 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl3e t3 u3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl3f t3 u3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl4a q4 t3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl4b u4 t3 q4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl4c u4 t3 v4 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl4d v4 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl4e t4 u4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl4f t4 u4 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl5a q5 t4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl5b u5 t4 q5 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl5c u5 t4 v5 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl5d v5 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl5e t5 u5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl5f t5 u5 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dead-band steps
+* M2's gate crosses the dead band in three charge-sharing steps, each into a small reservoir on
+* VDDA that sleep leaves empty, so the dead band's charge circulates between VDDA and M2's
+* source and never reaches the package. The steps' share of the swing is fixed while the band
+* is not (0.65 V of 1.98 V at ff, 1.07 V of 1.62 V at ss), so they are sized to stay inside the
+* band at ff and the sinks cross the rest at ss.
+* pn: nl_on's complement for the steps alone, so that its edge is not slowed by the park delay
+xgi pn nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgj pn nl_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* first step: 40 fF of MIM against the gate's 100 fF in the dead band, through a transmission
+* gate so that it shares fully at every corner
+xjs vbp_nl pn jr VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xjn vbp_nl nl_on jr VGND sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjc VDDA jr sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* 0.42/4 resets: the reservoirs empty over some tens of ns after nl_on falls
+xjz jr nl_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* step timing
+* da and db follow nl_on by about 0.3 and 0.6 ns, each through a starved fall on the mirror line,
+* so that each step lands before the next is taken and the package sees three smaller edges
+xda da_b nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb da_b nl_on dv VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc dv iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdd da da_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xde da da_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdf db_b da VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdg db_b da dw VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdh dw iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdi db db_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdj db db_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* second and third steps: 25 fF each behind a 2 um nfet; the gate is still high enough there
+* for the nfet alone to pass the share
+xks vbp_nl da kr VGND sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkc VDDA kr sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xkz kr nl_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms vbp_nl db mr VGND sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc VDDA mr sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xmz mr nl_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * park delay
 * d1 is nl_on delayed by about 5 ns (ff) to 13 ns (ss), for the clamp below
@@ -91,75 +192,9 @@ xw4 d2 d1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd
 xw5 d3 d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xw6 d3 d2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* boost window
-* Closing the window steps M2's current up by 10 to 14% for about 0.1 ns. The window closes
-* 16 ns (ff) to 32 ns (ss) after nl_on, once VVDD's rise has taken M2 further than that below
-* its early plateau, so the step sets neither M2's peak nor its settling figure. Closing at
-* nl_on's fall instead rang VGND at ready with the boost's 100 uA and raised VVDD's dip at ff.
-* precharged while nl_on is low, then discharged into 4.5/3.5 of gate through about 150 kohm of
-* poly; a long nfet here lost so much current with temperature that the window closed 10.8 ns
-* after nl_on at ff, -40 C, with M2 still on its plateau
-xq1 wn nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xq2 wn nl_on wq VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* high_po rather than xhigh_po, whose temperature coefficient ngspice drops
-xq3 wq VGND VGND sky130_fd_pr__res_high_po w=0.35 l=147
-xqc VGND wn VGND VGND sky130_fd_pr__nfet_01v8 w=4.5 l=3.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* logic-size inverters squaring the slow edge
-xq4 wo_b wn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xq5 wo_b wn VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xq6 wo wo_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xq7 wo wo_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bst = nl_on & wo (NAND, then 2/1 inverters that drive the 10 um transmission gate)
-xw7 bn nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw8 bn wo VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw9 bn nl_on w1 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw10 w1 wo VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw11 bst bn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xw12 bst bn VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw13 bst_b bst VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xw14 bst_b bst VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the sink switch follows bst_b; its 0.42/1 pull-down ends the sink about 0.5 ns after the gate opens
-xw21 bsk bst_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xw22 bsk bst_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw23 bsk_b bsk VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw24 bsk_b bsk VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* M2 gate boost
-* Four copies of the diode and of its sink pull M2's 0.25 pF gate down in about 3.5 ns and
-* settle at the diode's own voltage. The sink pulls from bx, not from vbp_nl, and ends after
-* the gate opens, so it then only discharges bx.
-* four 2 um fingers of the diode (boost 100 uA)
-xbd bx vbp_nl VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-* 10 um transmission gate, so the boost diode stays diode-connected at 125 uA
-xbn bx bst vbp_nl VGND sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbp bx bst_b vbp_nl VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* twenty unit fingers, 100 uA during the window only
-xbm bm iref VGND VGND sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
-* four times the main switch, so the stack drops the same at four times the current
-xbs bx bsk bm VGND sky130_fd_pr__nfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* mirror kick cancellation
-* The sink drains rise when nl_on and bsk switch on, and their fringe capacitance lifts the
-* mirror line by 10 mV or more. Shorted-channel nfets driven by the complements pull it back
-* by about as much, with the same fringe physics across the corners.
-* 6 um against the 25 uA sink and the tails
-xcn nl_b iref nl_b VGND sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 12 um against the 100 uA boost sink; 5 um left M2 settling 4% high
-xcb bsk_b iref bsk_b VGND sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* dead-band kick
-* M2 conducts only in the last 0.3 to 0.4 V of its gate swing; a 100 fF step from kd skips
-* much of the dead band above it but stays inside the band at every corner (0.6 V wide at ff)
-* 0.42/8 source: kd rises over about 15 ns when nl_on falls, so the kick does not step M2 off
-xk0 k0 VGND VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum switch in series with the slow source
-xk1 kd nl_on k0 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 um pull-down: the kick edge is sharp when nl_on rises
-xk2 kd nl_on VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkc kd vbp_nl sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
 * park
-* 0.42/1 pull-up, independent of bias and det_en: M2's current falls over 4 ns (ff) to 7 ns (ss)
+* 0.42/1 pull-up, independent of bias and det_en: it takes over once the ramp line has stepped
+* the sinks down, and M2's current falls over 4 ns (ff) to 7 ns (ss)
 xpk vbp_nl nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1 um clamp pair, on once nl_on and the delayed d3 are both low: holds the gate hard at VDDA
 xpc1 pc nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
