@@ -50,18 +50,24 @@ xr1p vp1 det_en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1
 
 * reference start pulse
 * ref1 decays toward VGND and ref2 drifts toward VDDA in a long sleep; at 5 uA they would
-* take 10 to 20 ns to return, so an unratioed pulse of about 2 ns moves both most of the
-* way and the diodes take the rest
-* 0.42/2 and 0.42/4: slow stage that sets the pulse length
-xe1 e1 den_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xe2 e1 den_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* logic-size inverter and NAND, dp = det_en & !e1
-xe3 e2 e1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xe4 e2 e1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* take 10 to 20 ns to return, so an unratioed pulse moves both most of the way and the diodes
+* take the rest. The pulse must end within a few hundred ps of its best length at each corner
+* (about 2.4 ns at ss, 1.7 at tt, 1.3 at ff), because the short MS_START tail follows ref1's
+* overshoot or shortfall into bias_settle. ep is held at VDDA in sleep and falls through unit
+* fingers on the mirror line once det_en rises, so the length is C V / I with I from iref and C
+* mostly a MIM. A long-pfet stage into its own few fF, as first built, doubled its length with
+* the drawn wiring and read 5.6 ns of bias_settle at ss.
+xe1 ep det_en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xe2 ep det_en ew VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three unit fingers, 15 uA
+xe3 ew iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+* 3x3 MIM, about 20 fF, top plate on VDDA, so it holds no charge in sleep
+xec VDDA ep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* logic-size NAND and inverter, dp = det_en & ep
 xe5 dp_b det_en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xe6 dp_b e2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xe6 dp_b ep VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xe7 dp_b det_en e3 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xe8 e3 e2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xe8 e3 ep VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xe9 dp dp_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xe10 dp dp_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42/1 pull-up, some tens of uA into ref1 during the pulse
@@ -159,16 +165,16 @@ xjz jr nl_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=
 * step timing
 * da and db follow nl_on by about 0.3 and 0.6 ns, each through a starved fall on the mirror line,
 * so that each step lands before the next is taken and the package sees three smaller edges
-xda da_b nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdb da_b nl_on dv VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc dv iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdd da da_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xde da da_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdf db_b da VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdg db_b da dw VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdh dw iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdi db db_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdj db db_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqa da_b nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqb da_b nl_on dv VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqc dv iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqd da da_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqe da da_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqf db_b da VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqg db_b da dw VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqh dw iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqi db db_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqj db db_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second and third steps: 25 fF each behind a 2 um nfet; the gate is still high enough there
 * for the nfet alone to pass the share
