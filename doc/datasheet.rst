@@ -10,8 +10,10 @@ into three steps, as in "A Three-Step Power-Gating Turn-on Technique for Control
 
 #. PRE_BOOST. A small segment M1 (5 um) and the mirror-biased segment M2 charge VVDD quickly up to MS_START, about one
    PMOS threshold, where the domain's logic is still off.
-#. NOISE_LIMIT. M2 alone (120 um, its gate a 1:60 copy of a 25 uA diode) carries the domain through the metastable
-   window at a limited current of about 1.5 mA, up to MS_END, one lvt nfet threshold below VDD.
+#. NOISE_LIMIT. M2 alone (120 um, its gate a 1:60 copy of a 125 uA diode) carries the domain through the
+   metastable window at a limited current of about 1.5 mA, up to MS_END, one lvt nfet threshold below VDD.
+   Three charge-sharing steps take M2's gate across its dead band, and the diode's sinks then switch on one group
+   after another along a short delay line, so that M2's current ramps up rather than steps.
 #. POST_BOOST. The large segment M3 (2500 um) closes the last millivolts to VDD, and ready rises two cycles later.
 
 Two continuous-time detectors with hysteresis mark MS_START and MS_END. A synchronous sequencer on the 250 MHz clock

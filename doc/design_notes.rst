@@ -507,3 +507,52 @@ the spread of about 2 mV sigma. The hysteresis copy xhm in cmp_hyst went from 2.
 extracted. The smallest hysteresis over the same seeds is now 31.2 mV, and the nominal figures read 35.1 mV at ss
 and 44.5 mV (the larger of the two detectors) at ff. At the ss, 1.98 V, 85 C crossing the larger hysteresis is
 48.1 mV against the 50 mV of hysteresis_high. A copy of 2.9 um gave only 30.4 mV over the seeds.
+
+Charge-sharing steps and a sink ramp in place of the boost
+-----------------------------------------------------------
+
+With the kick and the boost window, VGND's 18.7 mV at tt came from three steps of the lane's current: the bias's
+start at det_en, M2's turn-on and the window's close. The fourth attempt at m2_current_rise removes the kick, the
+boost, the window and its resistor. At nl_on M2's gate is pulled across its dead band by three charge-sharing steps
+into MIM reservoirs on VDDA (40, 25 and 25 fF, at nl_on and about 0.3 and 0.6 ns later), so the dead band's charge
+stays between VDDA and M2's source. The diode (five 2/0.25 fingers, 125 uA for M2's 1.5 mA) then takes its sinks one
+group after another from a five-stage ramp line, and the same line retires them in order after nl_on falls. In
+``signoff sim`` wake runs at b1073f2 (bias as schematic, the other blocks drawn) VGND reads 15.0, 15.5 and 20.7 mV
+at tt, ss and ff, against 18.7, 23.6 and 25.7 mV on f0423bb, and the lane's current slope 0.85, 0.81 and 1.16
+mA/ns against 1.46, 0.98 and 1.52. m2_settle is 3.23, 3.74 and 3.04 ns (3.12 ns at ff, -40 C), and M2 still
+rises in 2.13 to 2.47 ns.
+
+The plan stopped the pull on a threshold replica. The first cut gated the second and third steps with a 24/0.25
+pfet copy of M2's finger against a 1 uA sink. At ff the replica's node reached its trip point only when M2 already
+carried 240 uA, 0.3 ns after the third step had landed, because a replica near threshold charges its own drain
+with a few uA. It never stopped a step at any corner, its series switches slowed the steps, and m2_settle at ss
+read 4.13 ns. It was removed, which alone took m2_settle at ss from 3.93 to 3.86 ns.
+
+Fixed steps take a fixed share of VDDA, but the dead band is 0.65 V of 1.98 V at ff and 1.07 V of 1.62 V at ss.
+Steps sized to stay inside the band at ff leave the gate about 0.25 V short of conduction at ss. Larger second and
+third reservoirs (4.2 um sides) gave 4.06 ns at ss, a fourth step 4.02 ns with VGND at 22.0 mV at ff, and a fifth
+3.94 ns with 23.0 mV at ff. The sink group on nl_on itself crosses the rest instead: at 40 uA (eight unit fingers)
+m2_settle at ss is 3.74 ns, for 2.3 mV more VGND at ff than at 30 uA. A slower enable for the detector tails, meant
+to spread the bias's own start, took VGND at tt to 13.6 mV but m2_settle at ss to 4.04 ns, and was not kept.
+
+m2_settle (4 ns from det_en to 90%) and m2_current_rise (3 ns from 10% to 90%) still leave under 1 ns from det_en
+to M2's 10% point, which at ss covers the bias start, the three steps and the last 0.25 V of dead band. The row
+stays open with four recorded attempts.
+
+The reference start pulse doubled in length once the bias was drawn
+--------------------------------------------------------------------
+
+With the bias extracted, the trip bench read bias_settle at 3.87, 5.55 and 3.19 ns at tt, ss and ff against 3 ns
+(``signoff sim`` trip with the drawn bias at 23816ad). The old drawing gave much the same. The pulse's length was
+set by a 0.42/2 pfet charging e1, a node of a few fF, and the 0.42/4 reset nfet's channel kicked e1 to -0.8 V when
+det_en rose. The drawn wiring lengthened the pulse at ss from 2.9 ns on the schematic to 5.1 ns. Removing the extracted
+capacitors of e1 alone took the figure at ss to 4.3 ns, and of every net to 3.2 ns. The last branch to settle is
+the MS_START tail, whose 3/0.18 copy follows REF1 through its drain, so the figure is good only where the pulse
+ends close to its best length at each corner (about 2.4 ns at ss, 1.7 ns at tt and 1.3 ns at ff in these runs).
+Both a pulse that stops short and one that overshoots REF1 add a nanosecond or more.
+
+The pulse is now timed by ep, held at VDDA in sleep and discharged through three unit fingers of the iref line
+into a 3x3 um MIM once det_en rises. Its length is C V / I, which grows with VDDA and is 1.6, 2.2 and 1.4 ns at
+tt, ss and ff on the schematic. In the trip decks of that run with the schematic bias swapped in, bias_settle reads
+1.98, 3.06 and 1.98 ns, and with 2 to 5 fF of wiring on ep, as a short track adds, 1.72 to 2.15, 2.49 to 2.66 and
+2.21 to 2.51 ns. A 0.84/1 or 0.42/1 pfet into a 2x2 MIM kept the old corner spread and missed at tt or ff.
