@@ -35,8 +35,9 @@ Parts
      - cmp_hyst with its reference (ref_start or ref_end) and bias
      - ``model_sense.sp``: VVDD ramps at 0.05, 0.1 and 0.2 V/ns across both trip points
    * - ``bias_load``
-     - the VDDA current of bias, references and detectors
-     - ``model_drivers.sp``: VDDA current after det_en and nl_on, with M2's gate on vbp_nl
+     - the VDDA current of bias, references and detectors, and the load on det_en and nl_on
+     - ``model_drivers.sp``: VDDA current after det_en and nl_on, with M2's gate on vbp_nl, and the
+       charge that each enable draws
    * - ``domain_load``
      - the PRBS domain and its 20 pF
      - ``model_domain.sp``: VVDD ramps at two rates in reset, then 13 clock periods running
@@ -85,6 +86,13 @@ control edge until the gate has moved 10 mV, the dead-band rate is the mean rate
 This follows the drivers as the design notes describe them: quick through the dead band and slow where the
 segment conducts.
 
+For vbp_nl the bias crosses the dead band with three charge-sharing steps in about 1 ns, and the diode's
+sinks then switch on one after another along the ramp line. The same law is kept for that edge. On the
+drivers bench, M2's current computed from the fitted edge reaches 10, 50 and 90% of its settled value
+within 0.04 ns of the circuit's at tt and ss. At ff the second and third steps already land in the
+conducting band, which the law crosses at its dead-band rate, so its 50% and 90% points come 0.12 and
+0.24 ns late.
+
 The start latch sets when MS_START or the time limit arrives while arm is high, and clears with arm. The
 limit is an internal ramp that reaches 1 after ``limit`` while armed, so no timer is used. Both the limit
 and the latch delay are read from M1's gate in the drivers bench.
@@ -111,18 +119,37 @@ act.
 Bias
 ~~~~
 
-The VDDA current is the settled current :math:`I_{dd}`, the boost current :math:`I_{boost}` while nl_on has
-been high for less than the fitted window (again an internal ramp), and the start transient of the
-references and switches, which begins a fitted delay after det_en. The transient is a sum of sixteen
-Gaussians spaced 0.25 ns apart over the time since the bias woke (a ramp held at zero while it sleeps),
+The VDDA current is the settled current :math:`I_{dd}` while the bias is awake, a fitted delay after
+det_en, the current :math:`I_{sink}` of the M2 gate diode's sinks in the share :math:`S` of them that is
+on, and the start transient of the references, the switches and the charge-sharing steps. The sinks
+switch on along the ramp line after nl_on rises and retire along it after nl_on falls, which takes
+10 to 20 ns, so at ready most of their current outlasts the fall of det_en. The share follows nl_on,
+with :math:`e_{nl}` its smoothed level, as a first-order lag with one time constant each way,
+
+.. math::
+
+   \frac{dS}{dt} = e_{nl} \frac{1 - S}{\tau_{rise}} - (1 - e_{nl}) \frac{S}{\tau_{fall}}
+
+A straight ramp follows the line's stages a little more closely, but stopping it at 0 and 1 with a
+tanh collapsed the time step at ready. :math:`I_{dd}` is read with det_en alone once the sinks have
+retired, :math:`I_{sink}` from the current just before nl_on falls, and each time constant is the best
+of a logarithmic grid against the share in the record. The transient is a sum of sixteen Gaussians
+spaced 0.25 ns apart over the time since the bias woke (a ramp held at zero while it sleeps),
 
 .. math::
 
    I_{start} = \sum_{k=0}^{15} a_k e^{-((t_w - k\,\Delta) / \Delta)^2}, \qquad \Delta = 0.25\ \text{ns}
 
-with the amplitudes from linear least squares on the drivers bench's VDDA current over the first 4.5 ns. It
-carries the pulse, the dip and the bump that follow det_en. It matters: it is the first event on VGND in every
-wake.
+with the amplitudes from linear least squares on what the settled current and the sinks leave of the
+drivers bench's VDDA current over the first 4.5 ns. It carries the steps' return of charge to VDDA,
+the references' start pulse and what the lag misses of the sinks' rise. It matters: it is the first event
+on VGND in every wake. The bias wakes where its VDDA current first leaves zero. The enables' edges
+couple into VDDA slightly earlier than det_en's half-way point, and that part is not drawn.
+
+The bias part also loads det_en and nl_on with capacitances, the charge that each pin draws over its
+rising edge in the drivers bench divided by the swing. The gate drives' lags count from these loaded
+pins. Without the load the model's enables rose 0.02 ns from 10% to 90% against about 0.7 ns on the
+transistors at ss, and the model's bias and M2 started about 0.4 ns early.
 
 Domain
 ~~~~~~
@@ -183,13 +210,91 @@ bias's start transient as fitted. The row model_agreement holds the VGND error t
 
 The transistors' wake is 4 ns longer than the model's at tt because ready rose one clock period later:
 MS_END reached the synchroniser 0.7 ns after the model's, across a clock edge. The margin to the row is
-2.0% at tt and 0.5% at ss. No part of the model loads its control input, so its det_en and nl_on edges are
-faster than on the transistors, and the design notes record what loading only the bias's enables gave.
+2.0% at tt and 0.5% at ss. At that commit no part of the model loaded its control input, so its det_en and
+nl_on edges were faster than on the transistors, and the design notes record what loading only the bias's
+enables gave.
 Earlier versions read 11.3%, 19.7% and 1.4% (commit d1d41bc) and 13.8%, 24.6% and 6.4% (with the gate drives
 on their top rail), but both counted the pin buffers' delay twice, and the first also let the segments pump
 the package tank on the rail's ringing.
 
-The fitted parameters follow, from the same runs. The segment law's error is the rms of the relative
+With the bias drive that replaced the boost window by the charge-sharing steps and the ramp line, and
+the bias part as described above, the same command (with ``--samples 0``) read the figures below on the
+tree of the commit that brings in the sinks' share. The error at tt is set by the model's VGND minimum of
+-7.1 mV near 61 ns, against -4.5 mV on the transistors. As M3's gate falls through its dead band, the
+segment part draws about 40% of M3's gate charge from VVDD, because it splits the gate charge by the
+triode weight even before a channel has formed, while on the transistors that charge goes to the n-well
+on VDDL. The model's VVDD then sags about 8 mV below the transistors' before M3 conducts, and the header
+current at the takeover peaks at about 0.76 mA against 0.53 mA. That split is still to be changed. A first
+scratch version that weighted it by the inversion level collapsed the time step as M3's gate moved.
+
+.. list-table:: Model against the extracted transistors, sinks' share
+   :header-rows: 1
+
+   * - Corner
+     - VGND p-p, model (mV)
+     - VGND p-p, transistors (mV)
+     - VGND error (%)
+     - VDDL p-p, model (mV)
+     - VDDL p-p, transistors (mV)
+     - wake, model (ns)
+     - wake, transistors (ns)
+     - fitted trip gap (mV)
+   * - tt
+     - 18.6
+     - 15.0
+     - 23.9
+     - 18.0
+     - 14.3
+     - 42.4
+     - 42.5
+     - 572.5
+   * - ss
+     - 15.4
+     - 15.5
+     - 0.5
+     - 19.2
+     - 14.3
+     - 46.4
+     - 46.6
+     - 146.9
+   * - ff
+     - 22.3
+     - 20.7
+     - 7.5
+     - 23.2
+     - 17.8
+     - 42.4
+     - 42.5
+     - 976.5
+
+.. list-table:: Bias part, from the same runs
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - VDDA settled with det_en alone, sinks (uA)
+     - 52.0, 124.2
+     - 46.4, 118.7
+     - 62.7, 127.5
+   * - sinks' time constants, rise and fall (ns)
+     - 0.56, 8.1
+     - 0.80, 10.1
+     - 0.37, 7.3
+   * - load on det_en and nl_on (fF)
+     - 21.7, 28.4
+     - 21.0, 27.2
+     - 22.7, 29.3
+   * - start transient, net charge (fC)
+     - 36
+     - 32
+     - 5
+
+The delay after det_en reads at its floor of 10 ps at every corner, since the current moves before
+det_en is half way.
+
+The fitted parameters of the earlier runs follow. The segment law's error is the rms of the relative
 error over the sweep grid, floored at 1% of the largest current. The hysteresis is the fitted one
 described above.
 
@@ -304,14 +409,6 @@ described above.
      - 0.119, 6.52
      - 0.114, 5.38
      - 0.109, 6.76
-   * - VDDA settled, boost (uA)
-     - 77, 95
-     - 74, 95
-     - 86, 97
-   * - boost window (ns)
-     - 22.0
-     - 31.0
-     - 17.8
    * - start transient: net charge (fC), delay after det_en (ps)
      - 63, 65
      - -4, 190

@@ -87,32 +87,45 @@ def sense(corner):
     }
 
 
-def bias_current(t, current, enable):
-    """Settled current, boost window and start pulse of the VDDA current after the enables rise."""
-    late = t > t[-1] - 0.25 * (t[-1] - enable)
-    idd = float(np.mean(current[late]))
-    after = t > enable + 2e-9
-    plateau_level = float(np.median(current[after & (t < enable + 6e-9)]))
-    if plateau_level - idd < 5e-6:
-        raise FitError("no boost window in the VDDA current")
-    # the package rings the current, so the window's close is read on a 1 ns running mean
-    step = float(np.median(np.diff(t)))
-    width = max(int(1e-9 / step), 1)
-    smooth = np.convolve(current, np.ones(width) / width, mode="same")
-    closed = t[after & (smooth < (idd + plateau_level) / 2)]
-    if closed.size == 0:
-        raise FitError("the boost window never closes")
-    window = float(closed[0]) - enable
-    iboost = float(np.mean(current[after & (t < closed[0] - 1e-9)])) - idd
-    # the start transient begins where its excess first passes a fifth of its peak
-    early = (t >= enable) & (t < enable + 3e-9)
-    excess = current[early] - idd - iboost
-    begun = t[early][np.nonzero(excess > 0.2 * excess.max())[0][0]]
-    delay = max(float(begun) - enable, 1e-11)
+def bias_current(t, current, edges):
+    """Settled current, sink share and start transient of the VDDA current after the enables rise.
+
+    edges holds the rise and fall of det_en and of nl_on, which falls first.
+    """
+    det_on, nl_on, nl_off, det_off = (edges[key] for key in ("det_on", "nl_on", "nl_off", "det_off"))
+    settled = (t > det_off - 10e-9) & (t < det_off - 0.5e-9)
+    sinking = (t > nl_off - 10e-9) & (t < nl_off - 0.5e-9)
+    idd = float(np.mean(current[settled]))
+    isink = float(np.mean(current[sinking])) - idd
+    if isink < 1e-6:
+        raise FitError(f"the sinks draw {1e6 * isink:.3g} uA with nl_on")
+
+    # the sinks' share of the current, a first-order step each way from the edges of nl_on
+    rise_window = (t >= nl_on) & (t < nl_on + 10e-9)
+    rise = fit.fit_first_order(t[rise_window] - nl_on, (current[rise_window] - idd) / isink, True)
+    fall_window = (t >= nl_off) & (t < det_off - 0.5e-9)
+    fall = fit.fit_first_order(t[fall_window] - nl_off, (current[fall_window] - idd) / isink, False)
+    share = 1 - np.exp(-np.maximum(t - nl_on, 0) / rise)
+
+    # The bias wakes where its current first leaves zero. The enables' edges couple into VDDA
+    # before det_en reaches half way, and that part is dropped, since the delay cannot be negative.
+    early = (t >= det_on - 1e-9) & (t < det_on + 3e-9)
+    moved = t[early][np.abs(current[early]) > 0.1 * idd]
+    if moved.size == 0:
+        raise FitError("the VDDA current never leaves zero after det_en")
+    delay = max(float(moved[0]) - det_on, 1e-11)
+    begun = det_on + delay
     shape = (t >= begun) & (t < begun + 4.5e-9)
-    amplitudes = fit.fit_start_shape(t[shape] - begun, current[shape] - idd - iboost)
-    return {"delay": delay, "idd": idd, "iboost": iboost, "window": window,
+    amplitudes = fit.fit_start_shape(t[shape] - begun, current[shape] - idd - isink * share[shape])
+    return {"delay": delay, "idd": idd, "isink": isink, "sink_rise": rise, "sink_fall": fall,
             **{f"a{k}": a for k, a in enumerate(amplitudes)}}
+
+
+def pin_capacitance(t, voltage, current, vdd):
+    """Charge that a pin draws over its first rising edge, per volt of swing."""
+    rising = edge(t, voltage, vdd / 2, 1, 0)
+    window = (t > rising - 1e-9) & (t < rising + 3e-9)
+    return max(float(np.trapezoid(current[window], t[window])) / vdd, 0.0)
 
 
 def edge(t, y, level, direction, after):
@@ -129,7 +142,7 @@ def drivers(corner, segments):
     # The ramps' lags count from the buffered pins, which the model's parts see, so that the pin
     # buffers' own delay is not counted twice.
     columns = ["v(det_en)", "v(nl_on)", "v(arm)", "v(post_on)", "v(ms_start)",
-               "v(xcore.g1)", "v(xcore.vbp_nl)", "v(xcore.g3)", "i_vdda"]
+               "v(xcore.g1)", "v(xcore.vbp_nl)", "v(xcore.g3)", "i_vdda", "i_det", "i_nl"]
     data = fit.load(path, columns)
     t = data[:, 0]
     pins = {name: data[:, 1 + k] for k, name in enumerate(("det", "nl", "arm", "post", "ms_start"))}
@@ -161,7 +174,7 @@ def drivers(corner, segments):
     if limit <= 0:
         raise FitError(f"M1 time limit {limit:.3g} s is not positive")
 
-    # M2: towards vbp_nl with the boost, back to VDDA on the park
+    # M2: towards vbp_nl along the steps and the sinks, back to VDDA on the park
     settled = (t > nl_on + 10e-9) & (t < arm_first_off)
     g2_level = float(np.mean(g2[settled]))
     g2_on, error2_on = fit.fit_ramp(t, g2, nl_on, arm_first_off, g2_level, bands["m2"])
@@ -171,10 +184,13 @@ def drivers(corner, segments):
     g3_on, error3_on = fit.fit_ramp(t, g3, post_on, post_off, 0.0, bands["m3"])
     g3_off, error3_off = fit.fit_ramp(t, g3, post_off, t[-1], vdd, bands["m3"])
 
-    # bias current, with M2's gate on vbp_nl, up to the fall of nl_on
-    enable = edge(t, pins["det"], half, 1, 0)
-    before = t < nl_off
-    bias = bias_current(t[before], data[before, 9], enable)
+    # bias current with M2's gate on vbp_nl, and the load of the bias's enables
+    det_on = edge(t, pins["det"], half, 1, 0)
+    det_off = edge(t, pins["det"], half, -1, det_on)
+    edges = {"det_on": det_on, "nl_on": nl_on, "nl_off": nl_off, "det_off": det_off}
+    bias = bias_current(t, data[:, 9], edges)
+    bias["cen"] = pin_capacitance(t, pins["det"], data[:, 10], vdd)
+    bias["cnl"] = pin_capacitance(t, pins["nl"], data[:, 11], vdd)
 
     return {
         "bias": bias,

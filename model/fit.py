@@ -258,6 +258,19 @@ def fit_ramp(t, v, edge, stop, goal, band_edge):
 
 # bias
 
+def fit_first_order(since, share, rising):
+    """Time constant of the first-order step from the edge that best follows a share between 0 and 1."""
+    since, share = np.asarray(since, float), np.asarray(share, float)
+    if since.size < 20 or since[-1] <= 0:
+        raise FitError("too few points after the edge")
+    constants = np.geomspace(0.02e-9, 2 * since[-1], 400)
+    steps = np.exp(-since[None, :] / constants[:, None])
+    if rising:
+        steps = 1 - steps
+    errors = np.mean((steps - share[None, :]) ** 2, axis=1)
+    return float(constants[np.argmin(errors)])
+
+
 def fit_start_shape(since, excess, count=16, spacing=0.25e-9):
     """Amplitudes of Gaussians spaced evenly from the wake, fitted to the start transient by least squares."""
     since, excess = np.asarray(since, float), np.asarray(excess, float)

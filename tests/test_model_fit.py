@@ -116,6 +116,13 @@ def test_ramp_fit_refuses_a_gate_that_never_moves():
         fit.fit_ramp(t, np.full_like(t, 1.8), 1e-9, t[-1], 0.0, 1.0)
 
 
+def test_first_order_fit_recovers_its_time_constant():
+    since = np.arange(0, 20e-9, 10e-12)
+    rising = 1 - np.exp(-since / 0.8e-9)
+    assert fit.fit_first_order(since, rising, True) == pytest.approx(0.8e-9, rel=0.03)
+    assert fit.fit_first_order(since, 1 - rising, False) == pytest.approx(0.8e-9, rel=0.03)
+
+
 def test_start_shape_reproduces_a_dip_and_a_bump():
     since = np.arange(0, 4.5e-9, 10e-12)
     excess = 200e-6 * np.exp(-((since - 0.3e-9) / 0.2e-9) ** 2) - 80e-6 * np.exp(-((since - 1.2e-9) / 0.3e-9) ** 2)

@@ -3,6 +3,7 @@ import pytest
 
 from measure.waveform import Table, WaveformError
 from model import blocks, spice
+from model.fit import FitError
 from model.lane import MODEL_COLUMNS, rail_figures
 
 
@@ -55,25 +56,50 @@ def test_header_widths_from_the_netlist():
     assert widths == {"m1": 5.0, "m2": 120.0, "m3": 2500.0}
 
 
-def test_bias_current_known_answer():
-    t = np.arange(0, 80e-9, 10e-12)
-    enable = 5e-9
-    since = np.maximum(t - enable - 0.2e-9, 0)
+def bias_record():
+    """VDDA current with the enables rising at 5 ns, nl_on falling at 95 ns and det_en at 130 ns."""
+    t = np.arange(0, 145e-9, 10e-12)
+    edges = {"det_on": 5e-9, "nl_on": 5e-9, "nl_off": 95e-9, "det_off": 130e-9}
+    since = np.maximum(t - 5e-9 - 0.2e-9, 0)
     tau, charge = 0.15e-9, 0.1e-12
-    current = np.where(t > enable, 75e-6, 0.0) + np.where((t > enable) & (t < enable + 22e-9), 95e-6, 0.0)
+    awake = (t > 5.2e-9) & (t < 130e-9)
+    on = 1 - np.exp(-since / 0.8e-9)
+    share = np.where(t < 95e-9, on, on[np.searchsorted(t, 95e-9)] * np.exp(-np.maximum(t - 95e-9, 0) / 4e-9))
+    current = 50e-6 * awake + 120e-6 * share * (t < 130e-9)
     current += charge * since / tau ** 2 * np.exp(-since / tau)
-    fitted = blocks.bias_current(t, current, enable)
-    assert fitted["idd"] == pytest.approx(75e-6, rel=0.01)
-    assert fitted["iboost"] == pytest.approx(95e-6, rel=0.05)
-    assert fitted["window"] == pytest.approx(22e-9, rel=0.05)
+    return t, current, edges
+
+
+def test_bias_current_known_answer():
+    t, current, edges = bias_record()
+    fitted = blocks.bias_current(t, current, edges)
+    assert fitted["idd"] == pytest.approx(50e-6, rel=0.01)
+    assert fitted["isink"] == pytest.approx(120e-6, rel=0.01)
+    assert fitted["sink_fall"] == pytest.approx(4e-9, rel=0.05)
     assert fitted["delay"] == pytest.approx(0.2e-9, abs=0.1e-9)
+    assert "iboost" not in fitted and "window" not in fitted
+
+    # the start shape carries the pulse and what the sinks' first-order step misses
+    begun = edges["det_on"] + fitted["delay"]
+    shape = (t >= begun) & (t < begun + 4e-9)
+    start = t[shape] - begun
     centres = 0.25e-9 * np.arange(16)
-    shape = (t >= enable + fitted["delay"]) & (t < enable + fitted["delay"] + 4e-9)
-    start = t[shape] - enable - fitted["delay"]
     rebuilt = np.exp(-(((start[:, None] - centres[None, :]) / 0.25e-9) ** 2)) @ np.array(
         [fitted[f"a{k}"] for k in range(16)])
-    pulse = current[shape] - 75e-6 - 95e-6
-    # the fit starts part way up the pulse's edge, so its charge and peak are held, not its first points
-    assert np.sum(rebuilt) == pytest.approx(np.sum(pulse), rel=0.05)
-    assert rebuilt.max() == pytest.approx(pulse.max(), rel=0.15)
-    assert start[np.argmax(rebuilt)] == pytest.approx(start[np.argmax(pulse)], abs=0.2e-9)
+    sinks = fitted["isink"] * (1 - np.exp(-(t[shape] - edges["nl_on"]) / fitted["sink_rise"]))
+    model = fitted["idd"] + sinks + rebuilt
+    assert np.sqrt(np.mean((model - current[shape]) ** 2)) < 0.05 * current[shape].max()
+
+
+def test_bias_current_needs_the_sinks():
+    t, current, edges = bias_record()
+    flat = np.where((t > 5.2e-9) & (t < 130e-9), 50e-6, 0.0)
+    with pytest.raises(FitError):
+        blocks.bias_current(t, flat, edges)
+
+
+def test_pin_capacitance_from_a_known_charge():
+    t = np.arange(0, 20e-9, 10e-12)
+    voltage = np.clip((t - 5e-9) / 0.5e-9, 0, 1) * 1.8
+    current = 25e-15 * np.gradient(voltage, t)
+    assert blocks.pin_capacitance(t, voltage, current, 1.8) == pytest.approx(25e-15, rel=0.01)

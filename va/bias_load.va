@@ -4,23 +4,26 @@
 module bias_load(vdda, vgnd, en, nl);
     inout vdda, vgnd, en, nl;
     electrical vdda, vgnd, en, nl;
-    electrical lag0, since, elapsed;
+    electrical lag0, since, share;
 
     parameter real delay = 1e-10 from (0:inf);    // s, det_en to the bias waking
-    parameter real idd = 0.0 from [0:inf);        // A, settled
-    parameter real iboost = 0.0 from [0:inf);     // A, extra while the M2 boost window is open
-    parameter real window = 1e-8 from (0:inf);    // s, nl_on to the close of the boost window
+    parameter real idd = 0.0 from [0:inf);        // A, settled, with det_en alone
+    parameter real isink = 0.0 from [0:inf);      // A, the M2 gate diode's sinks, with nl_on
+    parameter real sink_rise = 1e-9 from (0:inf); // s, time constant of the sinks switching on
+    parameter real sink_fall = 1e-8 from (0:inf); // s, time constant of their retiring
+    parameter real cen = 0.0 from [0:inf);        // F, load on det_en
+    parameter real cnl = 0.0 from [0:inf);        // F, load on nl_on
     // start transient of the references and switches: amplitudes of Gaussians spaced 0.25 ns apart
     parameter real a0 = 0.0, a1 = 0.0, a2 = 0.0, a3 = 0.0, a4 = 0.0, a5 = 0.0, a6 = 0.0, a7 = 0.0;   // A
     parameter real a8 = 0.0, a9 = 0.0, a10 = 0.0, a11 = 0.0, a12 = 0.0, a13 = 0.0, a14 = 0.0, a15 = 0.0;
 
-    real supply, enable, awake, boosting, open, start, x;
+    real supply, enable, sinking, awake, start, x;
 
     analog begin
         // floored, so the first iterations of an operating point stay finite
         supply = max(V(vdda, vgnd), 0.1);
         enable = 0.5 * (1 + tanh(20 * (V(en, vgnd) / supply - 0.5)));
-        boosting = 0.5 * (1 + tanh(20 * (V(nl, vgnd) / supply - 0.5)));
+        sinking = 0.5 * (1 + tanh(20 * (V(nl, vgnd) / supply - 0.5)));
 
         // the bias wakes once a lagged enable passes half way
         I(lag0) <+ 1e-3 * (V(lag0) - enable);
@@ -37,11 +40,16 @@ module bias_load(vdda, vgnd, en, nl);
                          + a12 * exp(-pow(x - 12, 2)) + a13 * exp(-pow(x - 13, 2)) + a14 * exp(-pow(x - 14, 2))
                          + a15 * exp(-pow(x - 15, 2)));
 
-        // boost window: a ramp that reaches 1 after window while nl_on is high, reset when it falls
-        I(elapsed) <+ 1e-12 * (ddt(V(elapsed)) - boosting / window + (1 - boosting) * V(elapsed) / 1e-10
-                               + V(elapsed) / 1e-6);
-        open = boosting * 0.5 * (1 + tanh(40 * (1 - V(elapsed))));
+        // The share of the sinks that are on follows nl_on as a first-order lag, with its own time
+        // constant each way. A straight ramp stopped by a tanh at 0 and 1 collapsed the time step
+        // at ready on every run at ff.
+        I(share) <+ 1e-12 * (ddt(V(share)) - sinking * (1 - V(share)) / sink_rise
+                             + (1 - sinking) * V(share) / sink_fall);
 
-        I(vdda, vgnd) <+ awake * idd + open * iboost + start;
+        I(vdda, vgnd) <+ awake * idd + V(share) * isink + start;
+
+        // the enables' input charge, so that their edges are as slow as on the transistors
+        I(en, vgnd) <+ ddt(cen * V(en, vgnd));
+        I(nl, vgnd) <+ ddt(cnl * V(nl, vgnd));
     end
 endmodule
