@@ -1,10 +1,8 @@
 * Artrise bias: reference mirror, detector tails, reference currents and the M2 gate bias
 .subckt bias VDDA VGND iref det_en nl_on vbp_nl tail_start tail_end ref1 ref2
 
-* local complements
+* nl_on complement
 * 0.84/0.42 at L = 0.18: fast edges for the switches, 0.14 nA/um of leakage held off in sleep
-xi1 den_b det_en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi2 den_b det_en VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi3 nl_b nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xi4 nl_b nl_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -37,13 +35,16 @@ xr2m r2 iref VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xr2s ref2 det_en r2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ref1 source
-* one unit finger, 5 uA into a pfet diode
-xr1m r1 iref VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum switch, 5 uA
+* vp1 starts from VDDA and must fall past a pfet threshold before ref1 gets any current. At
+* 5 uA the drawn line took 4 ns at ss to get there, which set bias_settle, so the line runs at
+* 15 uA into a 3:1 diode.
+* three unit fingers, 15 uA
+xr1m r1 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+* minimum switch
 xr1s vp1 det_en r1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1/0.5 pair at 5 uA: small gate, so vp1 settles in under 1 ns from VDDA
-xr1d vp1 vp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1:1 copy, 5 uA into ref_start (references budget 10 uA)
+* three 1/0.5 fingers at 15 uA
+xr1d vp1 vp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+* 1:3 copy, 5 uA into ref_start (references budget 10 uA)
 xr1o ref1 vp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum park device, holds vp1 at VDDA in sleep
 xr1p vp1 det_en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,18 +52,16 @@ xr1p vp1 det_en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1
 * reference start pulse
 * ref1 decays toward VGND and ref2 drifts toward VDDA in a long sleep; at 5 uA they would
 * take 10 to 20 ns to return, so an unratioed pulse moves both most of the way and the diodes
-* take the rest. The pulse must end within a few hundred ps of its best length at each corner
-* (about 2.4 ns at ss, 1.7 at tt, 1.3 at ff), because the short MS_START tail follows ref1's
-* overshoot or shortfall into bias_settle. ep is held at VDDA in sleep and falls through unit
-* fingers on the mirror line once det_en rises, so the length is C V / I with I from iref and C
-* mostly a MIM. A long-pfet stage into its own few fF, as first built, doubled its length with
-* the drawn wiring and read 5.6 ns of bias_settle at ss.
+* take the rest. The pulse must end close to its best length at each corner, because the
+* short MS_START tail follows ref1's overshoot or shortfall into bias_settle, and that length
+* is longest at ss and shortest at ff, as the raw pull-up's strength. ep is held at VDDA in sleep
+* and discharged through a long nfet on det_en into a MIM, so the length follows nfet strength
+* and the MIM, not the wiring, sets the capacitance: about 1.5, 2.2 and 1.1 ns at tt, ss and ff.
 xe1 ep det_en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xe2 ep det_en ew VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* three unit fingers, 15 uA
-xe3 ew iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
-* 3x3 MIM, about 20 fF, top plate on VDDA, so it holds no charge in sleep
-xec VDDA ep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xe2 ep det_en VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 4x4 MIM, about 35 fF, top plate on VDDA, so it holds no charge in sleep; 10 fF of wiring
+* on ep moves bias_settle by under 0.4 ns
+xec VDDA ep sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * logic-size NAND and inverter, dp = det_en & ep
 xe5 dp_b det_en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xe6 dp_b ep VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -70,8 +69,8 @@ xe7 dp_b det_en e3 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 xe8 e3 ep VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xe9 dp dp_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xe10 dp dp_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/1 pull-up, some tens of uA into ref1 during the pulse
-xe11 ref1 dp_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/0.8 pull-up, some tens of uA into ref1 during the pulse
+xe11 ref1 dp_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42/0.7 pull-down, about 70 uA out of ref2 during the pulse (tt); ref2 ends the pulse a
 * little low and the diode lifts it back in a few ns
 xe12 ref2 dp VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
