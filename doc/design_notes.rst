@@ -539,20 +539,33 @@ m2_settle (4 ns from det_en to 90%) and m2_current_rise (3 ns from 10% to 90%) s
 to M2's 10% point, which at ss covers the bias start, the three steps and the last 0.25 V of dead band. The row
 stays open with four recorded attempts.
 
-The reference start pulse doubled in length once the bias was drawn
---------------------------------------------------------------------
+The bias settled too slowly once it was drawn
+---------------------------------------------
 
 With the bias extracted, the trip bench read bias_settle at 3.87, 5.55 and 3.19 ns at tt, ss and ff against 3 ns
-(``signoff sim`` trip with the drawn bias at 23816ad). The old drawing gave much the same. The pulse's length was
-set by a 0.42/2 pfet charging e1, a node of a few fF, and the 0.42/4 reset nfet's channel kicked e1 to -0.8 V when
-det_en rose. The drawn wiring lengthened the pulse at ss from 2.9 ns on the schematic to 5.1 ns. Removing the extracted
-capacitors of e1 alone took the figure at ss to 4.3 ns, and of every net to 3.2 ns. The last branch to settle is
-the MS_START tail, whose 3/0.18 copy follows REF1 through its drain, so the figure is good only where the pulse
-ends close to its best length at each corner (about 2.4 ns at ss, 1.7 ns at tt and 1.3 ns at ff in these runs).
-Both a pulse that stops short and one that overshoots REF1 add a nanosecond or more.
+(``signoff sim`` trip with the drawn bias at 23816ad), and the old drawing gave much the same. The figures below
+come from that run's decks with the extracted bias kept and single nets' capacitors or single devices changed,
+and then from ``signoff sim`` trip and wake runs of each kept change.
 
-The pulse is now timed by ep, held at VDDA in sleep and discharged through three unit fingers of the iref line
-into a 3x3 um MIM once det_en rises. Its length is C V / I, which grows with VDDA and is 1.6, 2.2 and 1.4 ns at
-tt, ss and ff on the schematic. In the trip decks of that run with the schematic bias swapped in, bias_settle reads
-1.98, 3.06 and 1.98 ns, and with 2 to 5 fF of wiring on ep, as a short track adds, 1.72 to 2.15, 2.49 to 2.66 and
-2.21 to 2.51 ns. A 0.84/1 or 0.42/1 pfet into a 2x2 MIM kept the old corner spread and missed at tt or ff.
+The reference start pulse was timed by a 0.42/2 pfet charging e1, a node of a few fF, and the 0.42/4 reset nfet's
+channel kicked e1 to -0.8 V when det_en rose. The drawn wiring lengthened the pulse at ss from 2.9 ns on the
+schematic to 5.1 ns. Removing the extracted capacitors of e1 alone took the figure at ss to 4.3 ns. The last
+branch to settle is the MS_START tail, whose 3/0.18 copy follows REF1 through its drain, so about 15 mV of REF1
+error costs 5% of tail current. The figure is good only where the pulse ends near its best length at each corner
+(about 2.4 ns at ss, 1.7 ns at tt and 1.3 ns at ff), and a pulse that stops short or one that overshoots REF1
+each adds a nanosecond or more.
+
+The first fix timed the pulse by three unit fingers of the iref line discharging a 3x3 um MIM. Drawn, it read
+3.05, 4.50 and 2.81 ns (``signoff sim`` trip at 7036a27). Its length grows with VDDA, which is the wrong way round
+for the raw pull-up's strength, and the REF1 source line was now the slowest branch. vp1 starts at VDDA and must
+fall past a pfet threshold on 5 uA before xr1o conducts, 4 ns at ss with 3.5 fF of wiring on it. Doubling the
+REF1 branch with a twice-wide ref_start diode, an nfet follower that stops REF1 on a replica stack (no headroom at
+ss, 1.62 V, -40 C), and a dummy that cancels the iref line's 3 mV kick at det_en (which made ss worse, because
+the kick was offsetting REF1's shortfall) all left at least one corner above 3 ns.
+
+The kept fix runs the REF1 source line at 15 uA into a 3:1 diode, times the pulse by a 0.42/1.4 nfet on det_en
+discharging a 4x4 um MIM, so that its length follows nfet strength as the pull-up's does (1.5, 2.2 and 1.1 ns at
+tt, ss and ff on the schematic), and shortens the REF1 pull-up to 0.42/0.8. Over nfet lengths of 1.25 to 1.6 um
+and pull-up lengths of 0.8 to 0.85 um the extracted decks stay between 2.62 and 2.71 ns at ss, and with 10 fF
+added on ep the schematic decks stay under 2.1 ns at every corner. On the schematic bias the trip bench reads 1.40, 2.01 and 2.27 ns, and the
+mean VDDA current at tt rises from 165 to 175 uA (``signoff sim`` trip and wake at 67382c1).
