@@ -60,14 +60,32 @@ ehem hem vgnd xsense.xcmpe.mir vgnd 1
 eheo heo vgnd xsense.xcmpe.oa vgnd 1
 xhe hva vgnd hep hen het hem heo headroom_copy
 
+* bias branch replicas
+* The bias is extracted too, so its tails and the reference diodes are copied on the labelled
+* node voltages in the same way. Each tail copy solves its own ts or te node, which gives the
+* tail's vds and vdsat for the headroom and its current for the settling time.
+ehbi hbi vgnd iref vgnd 1
+ehbe hbe vgnd det_en vgnd 1
+ehbs hbs vgnd xsense.tail_start vgnd 1
+xrss hbs hbe hts vgnd sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrts hts hbi vgnd vgnd sky130_fd_pr__nfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+ehbt hbt vgnd xsense.tail_end vgnd 1
+xrse hbt hbe hte vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrte hte hbi vgnd vgnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* ref_start's pfet diode on REF1, ref_end's lvt diode from VDDA to REF2 with its body on its source
+ehr1 hr1 vgnd xsense.ref1 vgnd 1
+xrr1 vgnd vgnd hr1 hr1 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+ehr2 hr2 vgnd xsense.ref2 vgnd 1
+xrr2 hva hva hr2 hr2 sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
 .control
 set num_threads=1
-set bias_branches = ( xts.msky130_fd_pr__nfet_01v8 xte.msky130_fd_pr__nfet_01v8 xr1o.msky130_fd_pr__pfet_01v8 xr2m.msky130_fd_pr__nfet_01v8 )
-set start_devices = ( xhs.xpn.msky130_fd_pr__nfet_01v8_lvt xhs.xpp.msky130_fd_pr__nfet_01v8_lvt xhs.xld.msky130_fd_pr__pfet_01v8_lvt xhs.xlo.msky130_fd_pr__pfet_01v8_lvt xsense.xbias.xts.msky130_fd_pr__nfet_01v8 )
-set end_devices = ( xhe.xpn.msky130_fd_pr__nfet_01v8_lvt xhe.xpp.msky130_fd_pr__nfet_01v8_lvt xhe.xld.msky130_fd_pr__pfet_01v8_lvt xhe.xlo.msky130_fd_pr__pfet_01v8_lvt xsense.xbias.xte.msky130_fd_pr__nfet_01v8 )
+set bias_branches = ( xrts.msky130_fd_pr__nfet_01v8 xrte.msky130_fd_pr__nfet_01v8 xrr1.msky130_fd_pr__pfet_01v8 xrr2.msky130_fd_pr__nfet_01v8_lvt )
+set start_devices = ( xhs.xpn.msky130_fd_pr__nfet_01v8_lvt xhs.xpp.msky130_fd_pr__nfet_01v8_lvt xhs.xld.msky130_fd_pr__pfet_01v8_lvt xhs.xlo.msky130_fd_pr__pfet_01v8_lvt xrts.msky130_fd_pr__nfet_01v8 )
+set end_devices = ( xhe.xpn.msky130_fd_pr__nfet_01v8_lvt xhe.xpp.msky130_fd_pr__nfet_01v8_lvt xhe.xld.msky130_fd_pr__pfet_01v8_lvt xhe.xlo.msky130_fd_pr__pfet_01v8_lvt xrte.msky130_fd_pr__nfet_01v8 )
 save vddl vvdd det_en ms_start ms_end vda#branch
 foreach branch $bias_branches
-  save @m.xsense.xbias.{$branch}[id]
+  save @m.{$branch}[id]
 end
 foreach dev $start_devices $end_devices
   save @m.{$dev}[vds] @m.{$dev}[vdsat]
@@ -86,7 +104,7 @@ meas tran t_det when v(det_en)=$&vhalf rise=1
 let settle_ok = (vsup gt 0)*(t_det gt 0)
 let t_last = t_det
 foreach branch $bias_branches
-  let i_b = @m.xsense.xbias.{$branch}[id]
+  let i_b = @m.{$branch}[id]
   let b_fin = 0
   meas tran b_fin find i_b at=240n
   let b_err = abs(i_b/b_fin - 1)
