@@ -61,9 +61,12 @@ eheo heo vgnd xsense.xcmpe.oa vgnd 1
 xhe hva vgnd hep hen het hem heo headroom_copy
 
 * bias branch replicas
-* The bias is extracted too, so its tails and the reference diodes are copied on the labelled
+* The bias is extracted too, so its tails and reference branches are copied on the labelled
 * node voltages in the same way. Each tail copy solves its own ts or te node, which gives the
-* tail's vds and vdsat for the headroom and its current for the settling time.
+* tail's vds and vdsat for the headroom and its current for the settling time. The reference
+* branches are copied as the bias drives them, the REF1 source from vp1 and the REF2 sink stack:
+* copies of ref_start's and ref_end's diodes would read the reference voltages' settling instead,
+* 3.6 and 10.1 ns at tt, which is not what bias_settle measures.
 ehbi hbi vgnd iref vgnd 1
 ehbe hbe vgnd det_en vgnd 1
 ehbs hbs vgnd xsense.tail_start vgnd 1
@@ -72,15 +75,16 @@ xrts hts hbi vgnd vgnd sky130_fd_pr__nfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.5
 ehbt hbt vgnd xsense.tail_end vgnd 1
 xrse hbt hbe hte vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrte hte hbi vgnd vgnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-* ref_start's pfet diode on REF1, ref_end's lvt diode from VDDA to REF2 with its body on its source
 ehr1 hr1 vgnd xsense.ref1 vgnd 1
-xrr1 vgnd vgnd hr1 hr1 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+ehvp hvp vgnd xsense.xbias.vp1 vgnd 1
+xr1o hr1 hvp hva hva sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ehr2 hr2 vgnd xsense.ref2 vgnd 1
-xrr2 hva hva hr2 hr2 sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xr2s hr2 hbe hr2m vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr2m hr2m hbi vgnd vgnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
-set bias_branches = ( xrts.msky130_fd_pr__nfet_01v8 xrte.msky130_fd_pr__nfet_01v8 xrr1.msky130_fd_pr__pfet_01v8 xrr2.msky130_fd_pr__nfet_01v8_lvt )
+set bias_branches = ( xrts.msky130_fd_pr__nfet_01v8 xrte.msky130_fd_pr__nfet_01v8 xr1o.msky130_fd_pr__pfet_01v8 xr2m.msky130_fd_pr__nfet_01v8 )
 set start_devices = ( xhs.xpn.msky130_fd_pr__nfet_01v8_lvt xhs.xpp.msky130_fd_pr__nfet_01v8_lvt xhs.xld.msky130_fd_pr__pfet_01v8_lvt xhs.xlo.msky130_fd_pr__pfet_01v8_lvt xrts.msky130_fd_pr__nfet_01v8 )
 set end_devices = ( xhe.xpn.msky130_fd_pr__nfet_01v8_lvt xhe.xpp.msky130_fd_pr__nfet_01v8_lvt xhe.xld.msky130_fd_pr__pfet_01v8_lvt xhe.xlo.msky130_fd_pr__pfet_01v8_lvt xrte.msky130_fd_pr__nfet_01v8 )
 save vddl vvdd det_en ms_start ms_end vda#branch
