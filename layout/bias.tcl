@@ -1,4 +1,4 @@
-# Artrise bias: mirror row, tails, references, start pulse and the M2 gate bias
+# Artrise bias: mirror row, tails, references, start pulse and the M2 gate group
 load bias -force
 units microns
 
@@ -131,6 +131,7 @@ proc wire {net x0 y0 x1 y1} {
 }
 
 set vias {}
+set stretch {}
 proc to_track {net x y} {
   global vias
   set yt [track_y $net]
@@ -207,9 +208,8 @@ proc column {p n} {
   return $x
 }
 
-# local complements
+# det_en complement
 column {xi1 0.84 0.18 det_en VDDA den_b} {xi2 0.42 0.18 det_en VGND den_b}
-column {xi3 0.84 0.18 nl_on VDDA nl_b} {xi4 0.42 0.18 nl_on VGND nl_b}
 
 # reference start pulse: slow stage, inverter, NAND, inverter, pull-up and pull-down
 column {xe1 0.42 2 den_b VDDA e1} {xe2 0.42 4 den_b VGND e1}
@@ -248,6 +248,18 @@ foreach unit $row {
   }
 }
 set row_x1 $cursor
+
+# ---------------------------------------------------------------------------------------------
+# M2 gate group
+# Everything for vbp_nl sits here: the nl_on complement, the kick cancellation, the park delay,
+# the boost window with its resistor, the boost gate, the dead-band kick and park, the diode,
+# the sinks and the boost, and the kick capacitor over the channel. Its columns fill the cell
+# right of the mirror row. Only its sink fingers (bm and vm) live in the mirror row, and its nets
+# share the channel's tracks with the left part of the cell, so a redrawn group must keep clear
+# of the spans there. Track ends that no via reaches are listed in stretch.
+
+# nl_on complement
+column {xi3 0.84 0.18 nl_on VDDA nl_b} {xi4 0.42 0.18 nl_on VGND nl_b}
 
 # kick cancellation, on the iref line beside the row
 column - {xcn_1 3 0.18 iref nl_b nl_b}
@@ -325,8 +337,8 @@ column {xk1 0.42 0.18 nl_on k0 kd} {xk2 1 0.18 nl_on VGND kd}
 column {xpc1 1 0.18 nl_on VDDA pc} -
 column {xpc2 1 0.18 d3 pc vbp_nl} -
 
-# M2 gate group at the right edge, which faces the header: the diode, the vbp_nl sink switch,
-# the boost diode's four fingers over the boost sink switch, the transmission gate
+# diode, sink switch, boost diode over the boost sink switch, transmission gate; vbp_nl leaves
+# at the right edge, which faces the header
 column {xpk 0.42 1 nl_on VDDA vbp_nl} {xvs 4 0.18 nl_on vbp_nl vm}
 column {xdm 2 0.25 vbp_nl vbp_nl VDDA} {xbs_1 4 0.18 bsk bx bm}
 column {xbd_1 2 0.25 vbp_nl bx VDDA} {xbs_2 4 0.18 bsk bm bx}
@@ -336,55 +348,12 @@ column {xbd_4 2 0.25 vbp_nl VDDA bx} -
 foreach k {1 2 3 4} {
   column [list xbp_$k 2.5 0.18 bst_b bx vbp_nl] [list xbn_$k 2.5 0.18 bst bx vbp_nl]
 }
-set width [expr {$cursor + 0.6}]
-
-
-# check and paint the metal1 wires
-set n [llength $wires]
-for {set i 0} {$i < $n} {incr i} {
-  lassign [lindex $wires $i] net_a ax0 ay0 ax1 ay1
-  for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-    lassign [lindex $wires $j] net_b bx0 by0 bx1 by1
-    if {$net_a eq $net_b} continue
-    if {$ax1 + 0.14 > $bx0 && $bx1 + 0.14 > $ax0 && $ay1 + 0.14 > $by0 && $by1 + 0.14 > $ay0} {
-      puts "bias: metal1 of $net_a and $net_b meet near x $ax0 y $ay0"
-    }
-  }
-}
-foreach w $wires {
-  rect metal1 {*}[lrange $w 1 4]
-}
-
-# tracks over the span of their vias, each checked against the others on its height
-set span {}
-foreach v $vias {
-  lassign $v net x y
-  if {[dict exists $span $net]} {
-    lassign [dict get $span $net] lo hi
-    dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-  } else {
-    dict set span $net [list $x $x]
-  }
-  via1 $x $y
-}
-dict set span vbp_nl [list [lindex [dict get $span vbp_nl] 0] $width]
-foreach net [dict keys $span] {
-  lassign [dict get $span $net] lo hi
-  foreach other [dict keys $span] {
-    if {$other eq $net || [dict get $tracks $other] != [dict get $tracks $net]} continue
-    lassign [dict get $span $other] olo ohi
-    if {$hi + 0.6 > $olo && $ohi + 0.6 > $lo} {
-      puts "bias: tracks of $net and $other overlap"
-    }
-  }
-  set y [track_y $net]
-  rect metal2 [expr {$lo - 0.2}] [expr {$y - 0.15}] [expr {$hi + 0.2}] [expr {$y + 0.15}]
-  set track_span($net) [list $lo $hi]
-}
+set edge [expr {$cursor + 0.6}]
+lappend stretch vbp_nl $edge
 
 # Dead-band kick capacitor over the channel at the right. Its bottom plate (vbp_nl) and top plate
 # (kd, on metal4) come down to their tracks beside the plates through via2, and via3 for the top.
-set mim_x [expr {floor($width - 6.0)}]
+set mim_x [expr {floor($edge - 6.0)}]
 set mim_y [expr {round($y_t0 + 5.0)}]
 box values ${mim_x}um ${mim_y}um ${mim_x}um ${mim_y}um
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -423,9 +392,56 @@ rect metal4 [expr {$xt - 0.3}] [expr {$cy0 + 1.0}] [expr {$cx0 + 1.0}] [expr {$c
 rect metal3 [expr {$xt - 0.3}] $yk [expr {$xt + 0.3}] [expr {$cy0 + 2.0}]
 rect via3 [expr {$xt - 0.2}] [expr {$cy0 + 1.3}] [expr {$xt + 0.2}] [expr {$cy0 + 1.7}]
 via2 $xt $yk
-lassign $track_span(kd) lo hi
-if {$xt < $lo || $xt > $hi} {
-  rect metal2 [expr {min($lo, $xt) - 0.2}] [expr {$yk - 0.15}] [expr {max($hi, $xt) + 0.2}] [expr {$yk + 0.15}]
+lappend stretch kd $xt
+
+# end of the M2 gate group
+# ---------------------------------------------------------------------------------------------
+set width [expr {$cursor + 0.6}]
+
+# check and paint the metal1 wires
+set n [llength $wires]
+for {set i 0} {$i < $n} {incr i} {
+  lassign [lindex $wires $i] net_a ax0 ay0 ax1 ay1
+  for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+    lassign [lindex $wires $j] net_b bx0 by0 bx1 by1
+    if {$net_a eq $net_b} continue
+    if {$ax1 + 0.14 > $bx0 && $bx1 + 0.14 > $ax0 && $ay1 + 0.14 > $by0 && $by1 + 0.14 > $ay0} {
+      puts "bias: metal1 of $net_a and $net_b meet near x $ax0 y $ay0"
+    }
+  }
+}
+foreach w $wires {
+  rect metal1 {*}[lrange $w 1 4]
+}
+
+# tracks over the span of their vias, each checked against the others on its height
+set span {}
+foreach v $vias {
+  lassign $v net x y
+  if {[dict exists $span $net]} {
+    lassign [dict get $span $net] lo hi
+    dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+  } else {
+    dict set span $net [list $x $x]
+  }
+  via1 $x $y
+}
+foreach {net x} $stretch {
+  lassign [dict get $span $net] lo hi
+  dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+}
+foreach net [dict keys $span] {
+  lassign [dict get $span $net] lo hi
+  foreach other [dict keys $span] {
+    if {$other eq $net || [dict get $tracks $other] != [dict get $tracks $net]} continue
+    lassign [dict get $span $other] olo ohi
+    if {$hi + 0.6 > $olo && $ohi + 0.6 > $lo} {
+      puts "bias: tracks of $net and $other overlap"
+    }
+  }
+  set y [track_y $net]
+  rect metal2 [expr {$lo - 0.2}] [expr {$y - 0.15}] [expr {$hi + 0.2}] [expr {$y + 0.15}]
+  set track_span($net) [list $lo $hi]
 }
 
 # rails, substrate tap under VGND, n-well over the pfets with its tap under VDDA
