@@ -50,19 +50,21 @@ proc pin {name layer x0 y0 x1 y1 {index 0}} {
 set y_n 6.0
 set pitch 0.5
 set y_t0 [expr {$y_n + 0.9}]
-set n_tracks 22
+set n_tracks 20
 set y_p [expr {$y_t0 + ($n_tracks - 1) * $pitch + 0.9}]
 set rail_vgnd {0 0.6}
 set rail_vdda [list [expr {$y_p + 3.1}] [expr {$y_p + 3.7}]]
 
-# Tracks from the bottom. Nets left of the mirror row and nets right of it share a track where
-# their spans do not meet; the mirror row's own nets take the lowest tracks, next to its drains.
-# Where a pfet and an nfet share a column on different nets, the pfet's track lies above.
+# Tracks from the bottom. Nets of the left part, the mirror row and the M2 gate group share a
+# track where their spans do not meet. Where a pfet and an nfet share a column on different
+# nets, the pfet's track lies above.
 set tracks {
-  iref 0  bm 1  e3 1  vm 2  dp 2  te 3  d1 3  ts 4  d2 4  r1 5  d3 5  r2 6  wn 6
-  det_en 7  wq 7  nl_on 8  nl_b 9  tail_start 10  wo_b 10  tail_end 11  wo 11
-  den_b 12  bn 12  e1 13  w1 13  e2 14  bst 14  ref2 15  bst_b 15  dp_b 16  bsk 16
-  ref1 17  bsk_b 17  vp1 18  bx 18  VGND 19  k0 19  kd 4  pc 20  vbp_nl 21
+  iref 0  nl_on 0  kr 0  e3 1  s0 1  t1 1  t2 1  t3 1  t4 1  t5 1  mr 1  dp 2  v1 2  jr 2
+  te 3  da 3  ts 4  db 4  r1 5  s4 5  r2 6  nl_b 6  det_en 7  s1 7  s2 8
+  dv 9  d1 9  d3 9  u1 9  tail_start 10  s3 10  tail_end 11  v2 11  den_b 12  v3 12
+  e1 13  dw 13  d2 13  vbp_nl 13  e2 14  v4 14  ref2 15  s5 15  dp_b 16  v5 16
+  ref1 17  da_b 17  db_b 17  pn 17  vp1 18  pc 18  q1 18  u2 18  u3 18  u4 18  u5 18
+  q2 19  q3 19  q4 19  q5 19
 }
 proc track_y {net} {
   global tracks y_t0 pitch
@@ -120,6 +122,50 @@ proc place {name x y} {
   set dev($name,y1) [expr {$dy1 + $oy}]
   lassign $dev($name,pad) px0 py0 px1 py1
   set dev($name,pad) [list [expr {$px0 + $ox}] [expr {$py0 + $oy}] [expr {$px1 + $ox}] [expr {$py1 + $oy}]]
+}
+
+# MIM capacitor with its metal3 centred on (x, y). The bottom plate drops through via2 beside
+# its capm onto the track of net. The top plate runs up on metal4 to the VDDA rail, where via3,
+# via2 and via1 step down to the rail's metal1 side by side.
+proc mim {name size x y net} {
+  global stretch rail_vdda
+  box values ${x}um ${y}um ${x}um ${y}um
+  set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+  dict set p w $size
+  dict set p l $size
+  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+  set def [instance list celldef $name]
+  select cell $name
+  delete
+  lassign [measure $def metal3] bx0 by0 bx1 by1
+  set ox [expr {$x - ($bx0 + $bx1) / 2.0}]
+  set oy [expr {$y - ($by0 + $by1) / 2.0}]
+  box values ${ox}um ${oy}um ${ox}um ${oy}um
+  getcell $def child 0 0
+  identify $name
+  select clear
+  lassign [measure $def capm] cx0 cy0 cx1 cy1
+  lassign [measure $def metal3] m3x0 m3y0 m3x1 m3y1
+  set cx0 [expr {$cx0 + $ox}]
+  set cy1 [expr {$cy1 + $oy}]
+  set cx1 [expr {$cx1 + $ox}]
+  set m3y0 [expr {$m3y0 + $oy}]
+  set m3x1 [expr {$m3x1 + $ox}]
+
+  set xb [expr {($cx1 + $m3x1) / 2.0 - 0.25}]
+  set yb [track_y $net]
+  rect metal3 [expr {$xb - 0.2}] $yb [expr {$xb + 0.2}] [expr {$m3y0 + 0.5}]
+  via2 $xb $yb
+  lappend stretch $net $xb
+
+  set xt [expr {$cx0 + 0.7}]
+  set yr [expr {([lindex $rail_vdda 0] + [lindex $rail_vdda 1]) / 2.0}]
+  rect metal4 [expr {$xt - 0.5}] [expr {$cy1 - 1.0}] [expr {$xt + 0.5}] [expr {$yr + 0.3}]
+  rect via3 [expr {$xt - 0.2}] [expr {$yr - 0.2}] [expr {$xt + 0.2}] [expr {$yr + 0.2}]
+  rect metal3 [expr {$xt - 0.3}] [expr {$yr - 0.3}] [expr {$xt + 1.0}] [expr {$yr + 0.3}]
+  via2 [expr {$xt + 0.8}] $yr
+  rect metal2 [expr {$xt + 0.6}] [expr {$yr - 0.15}] [expr {$xt + 1.6}] [expr {$yr + 0.15}]
+  via1 [expr {$xt + 1.5}] $yr
 }
 
 # Metal1 wires are kept in a list and checked against each other before they are painted, so
@@ -230,10 +276,15 @@ column - {xss_1 3 0.18 det_en tail_start ts}
 column - {xss_2 3 0.18 det_en ts tail_start}
 
 # Mirror row: unit fingers of 1/0.5 on the iref line, interdigitated and mirrored about the
-# MS_START tail (xts, 3/0.18), with a dummy at each end. bm is the boost sink (20 units), vm the
-# vbp_nl sink (5), te the MS_END tail (4), iref the diode (2), r1 and r2 the reference sinks.
-set half_row {bm te bm vm bm iref bm bm r1 bm vm bm te bm bm bm}
-set row [concat dummy $half_row vm ts [lreverse [lmap u $half_row {expr {$u eq "r1" ? "r2" : $u}}]] dummy]
+# MS_START tail (xts, 3/0.18), with a dummy at each end. iref is the diode (2 units), te the
+# MS_END tail (4), r1 and r2 the reference sinks, s0 to s5 the diode's sink groups (8, 4, 4, 4,
+# 3, 2), v1 to v5 the ramp line's starve devices (3 each), dv and dw the step timing's (2 each).
+# The odd unit of each three-unit group sits beside the tail.
+set half_row {s0 v1 s1 te s2 dv s3 s0 v2 r1 s4 iref s1 v3 s0 s2 dw te s3 v4 s5 s0 v5}
+set middle_left {s4 v1 v2}
+set middle_right {v3 v4 v5}
+set row [concat dummy $half_row $middle_left ts $middle_right \
+  [lreverse [lmap u $half_row {expr {$u eq "r1" ? "r2" : $u}}]] dummy]
 set count {}
 set row_x0 $cursor
 foreach unit $row {
@@ -251,22 +302,20 @@ set row_x1 $cursor
 
 # ---------------------------------------------------------------------------------------------
 # M2 gate group
-# Everything for vbp_nl sits here: the nl_on complement, the kick cancellation, the park delay,
-# the boost window with its resistor, the boost gate, the dead-band kick and park, the diode,
-# the sinks and the boost, and the kick capacitor over the channel. Its columns fill the cell
-# right of the mirror row. Only its sink fingers (bm and vm) live in the mirror row, and its nets
-# share the channel's tracks with the left part of the cell, so a redrawn group must keep clear
-# of the spans there. Track ends that no via reaches are listed in stretch.
+# Everything for vbp_nl sits right of the mirror row, whose unit fingers are the group's sinks
+# and starve devices. Its nets share the channel's tracks with the left part of the cell, so a
+# redrawn group must keep clear of the spans there. Track ends that no via reaches are listed in
+# stretch.
 
-# nl_on complement
+# step timing
+column {xda 0.84 0.18 nl_on VDDA da_b} {xdb 0.42 0.18 nl_on da_b dv}
+column {xdd 0.84 0.18 da_b VDDA da} {xde 0.42 0.18 da_b VGND da}
+column {xdf 0.84 0.18 da VDDA db_b} {xdg 0.42 0.18 da db_b dw}
+column {xdi 0.84 0.18 db_b VDDA db} {xdj 0.42 0.18 db_b VGND db}
+
+# nl_on complements, nl_b for the park delay and the resets, pn for the first step
 column {xi3 0.84 0.18 nl_on VDDA nl_b} {xi4 0.42 0.18 nl_on VGND nl_b}
-
-# kick cancellation, on the iref line beside the row
-column - {xcn_1 3 0.18 iref nl_b nl_b}
-column - {xcn_2 3 0.18 iref nl_b nl_b}
-column - {xcb_1 4 0.18 iref bsk_b bsk_b}
-column - {xcb_2 4 0.18 iref bsk_b bsk_b}
-column - {xcb_3 4 0.18 iref bsk_b bsk_b}
+column {xgi 0.84 0.18 nl_on VDDA pn} {xgj 0.84 0.18 nl_on VGND pn}
 
 # park delay
 column {xw1 0.42 4 nl_b VDDA d1} {xw2 0.42 8 nl_b VGND d1}
@@ -274,129 +323,58 @@ column - {xwc 1 1 d1 VGND VGND}
 column {xw3 0.84 0.18 d1 VDDA d2} {xw4 0.42 0.18 d1 VGND d2}
 column {xw5 0.84 0.18 d2 VDDA d3} {xw6 0.42 0.18 d2 VGND d3}
 
-# Boost window resistor, high_po 0.35 um wide in a snake between the rails. Its wq end is at
-# the top; the segment length is set so that Magic extracts the schematic's 147 um.
-set res_x [expr {$cursor + 0.6}]
-box values 0 0 0 0
-set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-dict set p l 11.51
-dict set p nx 13
-dict set p snake 1
-dict set p guard 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xq3 {*}$p
-set def [instance list celldef xq3]
-select cell xq3
-delete
-lassign [measure $def xhrpoly] rx0 ry0 rx1 ry1
-set ox [expr {$res_x - $rx0}]
-set oy [expr {[lindex $rail_vgnd 1] + 1.0 - $ry0}]
-box values ${ox}um ${oy}um ${ox}um ${oy}um
-getcell $def child 0 0
-identify xq3
-select clear
-set res_ends {}
-foreach region {{-50 -50 0 0} {-50 0 0 50} {0 -50 50 0} {0 0 50 50}} {
-  set bb [measure $def xpc $region]
-  if {[lindex $bb 2] - [lindex $bb 0] < 0.1} continue
-  lassign $bb cx0 cy0 cx1 cy1
-  if {$cx1 - $cx0 > 1} continue
-  lappend res_ends [list [expr {$cx0 + $ox}] [expr {$cy0 + $oy}] [expr {$cx1 + $ox}] [expr {$cy1 + $oy}]]
-}
-set res_ends [lsort -real -index 1 $res_ends]
-foreach end $res_ends {
-  lassign $end cx0 cy0 cx1 cy1
-  rect li $cx0 $cy0 $cx1 $cy1
-  rect mcon [expr {$cx0 + 0.09}] [expr {$cy0 + 0.2}] [expr {$cx1 - 0.09}] [expr {$cy1 - 0.2}]
-  rect metal1 $cx0 [expr {$cy0 + 0.1}] $cx1 [expr {$cy1 - 0.1}]
-}
-lassign [lindex $res_ends 0] cx0 cy0 cx1 cy1
-wire VGND $cx0 [lindex $rail_vgnd 1] $cx1 [expr {$cy0 + 0.2}]
-lassign [lindex $res_ends end] cx0 cy0 cx1 cy1
-set xw [expr {($cx0 + $cx1) / 2.0}]
-wire wq [expr {$xw - 0.13}] [expr {$cy0 + 0.2}] [expr {$xw + 0.13}] [expr {$cy1 - 0.2}]
-to_track wq $xw [expr {$cy1 - 0.2}]
-set cursor [expr {$res_x + ($rx1 - $rx0) + 0.9}]
-
-# boost window and the boost gate (NAND, two buffers, sink switch and its complement)
-column {xq1 0.42 0.18 nl_on VDDA wn} {xq2 1 0.18 nl_on wq wn}
-column - {xqc_1 2.25 3.5 wn VGND VGND}
-column - {xqc_2 2.25 3.5 wn VGND VGND}
-column {xq4 0.84 0.18 wn VDDA wo_b} {xq5 0.42 0.18 wn VGND wo_b}
-column {xq6 0.84 0.18 wo_b VDDA wo} {xq7 0.42 0.18 wo_b VGND wo}
-column {xw7 0.84 0.18 nl_on bn VDDA} {xw9 0.84 0.18 nl_on bn w1}
-column {xw8 0.84 0.18 wo bn VDDA} {xw10 0.84 0.18 wo VGND w1}
-column {xw11 2 0.18 bn VDDA bst} {xw12 1 0.18 bn VGND bst}
-column {xw13 2 0.18 bst VDDA bst_b} {xw14 1 0.18 bst VGND bst_b}
-column {xw21 2 0.18 bst_b VDDA bsk} {xw22 0.42 1 bst_b VGND bsk}
-column {xw23 0.84 0.18 bsk VDDA bsk_b} {xw24 0.42 0.18 bsk VGND bsk_b}
-
-# dead-band kick and park
-set x [column {xk0 0.42 8 VGND VDDA k0} -]
-wire VGND [expr {$x - 0.13}] [lindex $rail_vgnd 1] [expr {$x + 0.13}] [track_y VGND]
-column {xk1 0.42 0.18 nl_on k0 kd} {xk2 1 0.18 nl_on VGND kd}
-column {xpc1 1 0.18 nl_on VDDA pc} -
+# park and clamp over the first sink switch, 6.4 um in two fingers
+column {xpk 0.42 1 nl_on VDDA vbp_nl} {xs0s_1 3.2 0.18 nl_on s0 vbp_nl}
+column {xpc1 1 0.18 nl_on VDDA pc} {xs0s_2 3.2 0.18 nl_on vbp_nl s0}
 column {xpc2 1 0.18 d3 pc vbp_nl} -
 
-# diode, sink switch, boost diode over the boost sink switch, transmission gate; vbp_nl leaves
-# at the right edge, which faces the header
-column {xpk 0.42 1 nl_on VDDA vbp_nl} {xvs 4 0.18 nl_on vbp_nl vm}
-column {xdm 2 0.25 vbp_nl vbp_nl VDDA} {xbs_1 4 0.18 bsk bx bm}
-column {xbd_1 2 0.25 vbp_nl bx VDDA} {xbs_2 4 0.18 bsk bm bx}
-column {xbd_2 2 0.25 vbp_nl VDDA bx} {xbs_3 4 0.18 bsk bx bm}
-column {xbd_3 2 0.25 vbp_nl bx VDDA} {xbs_4 4 0.18 bsk bm bx}
-column {xbd_4 2 0.25 vbp_nl VDDA bx} -
-foreach k {1 2 3 4} {
-  column [list xbp_$k 2.5 0.18 bst_b bx vbp_nl] [list xbn_$k 2.5 0.18 bst bx vbp_nl]
+# Ramp line. Each stage's slow pull-up stands over the sink switch of the tap before it, which
+# shares its gate.
+array set sink_w {1 3.2 2 3.2 3 3.2 4 2.4 5 1.6}
+set input nl_on
+for {set k 1} {$k <= 5} {incr k} {
+  set j [expr {$k - 1}]
+  set switch -
+  if {$k > 1} {set switch [list xs${j}s $sink_w($j) 0.18 $input vbp_nl s$j]}
+  column [list xl${k}a 0.42 4 $input VDDA q$k] $switch
+  column [list xl${k}b 0.42 0.18 $input q$k u$k] [list xl${k}c 0.42 0.18 $input u$k v$k]
+  column [list xl${k}e 0.84 0.18 u$k VDDA t$k] [list xl${k}f 0.42 0.18 u$k VGND t$k]
+  set input t$k
 }
-set edge [expr {$cursor + 0.6}]
-lappend stretch vbp_nl $edge
+column - [list xs5s $sink_w(5) 0.18 t5 vbp_nl s5]
 
-# Dead-band kick capacitor over the channel at the right. Its bottom plate (vbp_nl) and top plate
-# (kd, on metal4) come down to their tracks beside the plates through via2, and via3 for the top.
-set mim_x [expr {floor($edge - 6.0)}]
-set mim_y [expr {round($y_t0 + 5.0)}]
-box values ${mim_x}um ${mim_y}um ${mim_x}um ${mim_y}um
-set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set p w 7
-dict set p l 7
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xkc {*}$p
-set def [instance list celldef xkc]
-select cell xkc
-delete
-lassign [measure $def metal3] bx0 by0 bx1 by1
-set ox [expr {$mim_x - ($bx0 + $bx1) / 2.0}]
-set oy [expr {$mim_y - ($by0 + $by1) / 2.0}]
-box values ${ox}um ${oy}um ${ox}um ${oy}um
-getcell $def child 0 0
-identify xkc
-select clear
-lassign [measure $def capm] cx0 cy0 cx1 cy1
-lassign [measure $def metal3] m3x0 m3y0 m3x1 m3y1
-set cx0 [expr {$cx0 + $ox}]
-set cy0 [expr {$cy0 + $oy}]
-set cx1 [expr {$cx1 + $ox}]
-set cy1 [expr {$cy1 + $oy}]
-set m3x0 [expr {$m3x0 + $ox}]
-set m3y0 [expr {$m3y0 + $oy}]
-set m3x1 [expr {$m3x1 + $ox}]
-# bottom plate: via2 on its right, outside the top plate, down to vbp_nl
-set xb [expr {($cx1 + $m3x1) / 2.0 - 0.25}]
-set yv [track_y vbp_nl]
-rect metal3 [expr {$xb - 0.2}] $yv [expr {$xb + 0.2}] [expr {$m3y0 + 0.5}]
-via2 $xb $yv
-# top plate: metal4 out to the left, via3 onto a metal3 stub, via2 down to kd
-set xt [expr {$m3x0 - 1.8}]
-set yk [track_y kd]
-rect metal4 [expr {$cx0 + 0.2}] [expr {$cy0 + 0.2}] [expr {$cx1 - 0.2}] [expr {$cy1 - 0.2}]
-rect metal4 [expr {$xt - 0.3}] [expr {$cy0 + 1.0}] [expr {$cx0 + 1.0}] [expr {$cy0 + 2.0}]
-rect metal3 [expr {$xt - 0.3}] $yk [expr {$xt + 0.3}] [expr {$cy0 + 2.0}]
-rect via3 [expr {$xt - 0.2}] [expr {$cy0 + 1.3}] [expr {$xt + 0.2}] [expr {$cy0 + 1.7}]
-via2 $xt $yk
-lappend stretch kd $xt
+# dead-band steps: the first's transmission gate, its pfet in two fingers, the second and third
+# step's switches, the resets
+column {xjs_1 2 0.18 pn vbp_nl jr} {xjn 2 0.18 nl_on vbp_nl jr}
+column {xjs_2 2 0.18 pn jr vbp_nl} {xks 2 0.18 da kr vbp_nl}
+column - {xms 2 0.18 db vbp_nl mr}
+column - {xjz 0.42 4 nl_b jr VGND}
+column - {xkz 0.42 4 nl_b kr VGND}
+column - {xmz 0.42 4 nl_b mr VGND}
+
+# diode, five fingers of 2/0.25; vbp_nl leaves at the right edge, which faces the header
+column {xdm 2 0.25 vbp_nl vbp_nl VDDA} -
+foreach k {1 2 3 4} {
+  if {$k % 2} {
+    column [list xbd_$k 2 0.25 vbp_nl VDDA vbp_nl] -
+  } else {
+    column [list xbd_$k 2 0.25 vbp_nl vbp_nl VDDA] -
+  }
+}
+set width [expr {$cursor + 0.6}]
+lappend stretch vbp_nl $width
+
+# Reservoirs over the channel at the right edge, top plates on VDDA. A plate's metal3 is
+# 1.86 um wider than its capm.
+set mim_x [expr {$width - 1.0}]
+foreach {name size net} {xmc 3.5 mr xkc 3.5 kr xjc 4.5 jr} {
+  set mim_x [expr {$mim_x - ($size + 1.86) / 2.0}]
+  mim $name $size $mim_x [expr {$y_t0 + ($n_tracks - 1) * $pitch / 2.0}] $net
+  set mim_x [expr {$mim_x - ($size + 1.86) / 2.0 - 1.2}]
+}
 
 # end of the M2 gate group
 # ---------------------------------------------------------------------------------------------
-set width [expr {$cursor + 0.6}]
 
 # check and paint the metal1 wires
 set n [llength $wires]
