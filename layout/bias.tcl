@@ -61,8 +61,8 @@ set rail_vdda [list [expr {$y_p + 3.1}] [expr {$y_p + 3.7}]]
 set tracks {
   iref 0  nl_on 0  kr 0  e3 1  s0 1  t1 1  t2 1  t3 1  t4 1  t5 1  mr 1  dp 2  v1 2  jr 2
   te 3  da 3  ts 4  db 4  r1 5  s4 5  r2 6  nl_b 6  det_en 7  s1 7  s2 8
-  dv 9  d1 9  d3 9  u1 9  tail_start 10  s3 10  tail_end 11  v2 11  den_b 12  v3 12
-  e1 13  dw 13  d2 13  vbp_nl 13  e2 14  v4 14  ref2 15  s5 15  dp_b 16  v5 16
+  ew 9  dv 9  d1 9  d3 9  u1 9  tail_start 10  s3 10  tail_end 11  v2 11  den_b 12  v3 12
+  dw 13  d2 13  vbp_nl 13  v4 14  ref2 15  ep 15  s5 15  dp_b 16  v5 16
   ref1 17  da_b 17  db_b 17  pn 17  vp1 18  pc 18  q1 18  u2 18  u3 18  u4 18  u5 18
   q2 19  q3 19  q4 19  q5 19
 }
@@ -125,9 +125,10 @@ proc place {name x y} {
 }
 
 # MIM capacitor with its metal3 centred on (x, y). The bottom plate drops through via2 beside
-# its capm onto the track of net. The top plate runs up on metal4 to the VDDA rail, where via3,
-# via2 and via1 step down to the rail's metal1 side by side.
-proc mim {name size x y net} {
+# its capm, on the given side, onto the track of net. The top plate runs up on metal4 from the
+# other side to the VDDA rail, where via3, via2 and via1 step down to the rail's metal1 side by
+# side.
+proc mim {name size x y net {side right}} {
   global stretch rail_vdda
   box values ${x}um ${y}um ${x}um ${y}um
   set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -150,15 +151,21 @@ proc mim {name size x y net} {
   set cy1 [expr {$cy1 + $oy}]
   set cx1 [expr {$cx1 + $ox}]
   set m3y0 [expr {$m3y0 + $oy}]
+  set m3x0 [expr {$m3x0 + $ox}]
   set m3x1 [expr {$m3x1 + $ox}]
 
-  set xb [expr {($cx1 + $m3x1) / 2.0 - 0.25}]
+  if {$side eq "right"} {
+    set xb [expr {($cx1 + $m3x1) / 2.0 - 0.25}]
+    set xt [expr {$cx0 + 0.7}]
+  } else {
+    set xb [expr {($m3x0 + $cx0) / 2.0 + 0.25}]
+    set xt [expr {$cx1 - 0.7}]
+  }
   set yb [track_y $net]
   rect metal3 [expr {$xb - 0.2}] $yb [expr {$xb + 0.2}] [expr {$m3y0 + 0.5}]
   via2 $xb $yb
   lappend stretch $net $xb
 
-  set xt [expr {$cx0 + 0.7}]
   set yr [expr {([lindex $rail_vdda 0] + [lindex $rail_vdda 1]) / 2.0}]
   rect metal4 [expr {$xt - 0.5}] [expr {$cy1 - 1.0}] [expr {$xt + 0.5}] [expr {$yr + 0.3}]
   rect via3 [expr {$xt - 0.2}] [expr {$yr - 0.2}] [expr {$xt + 0.2}] [expr {$yr + 0.2}]
@@ -257,19 +264,20 @@ proc column {p n} {
 # det_en complement
 column {xi1 0.84 0.18 det_en VDDA den_b} {xi2 0.42 0.18 det_en VGND den_b}
 
-# reference start pulse: slow stage, inverter, NAND, inverter, pull-up and pull-down
-column {xe1 0.42 2 den_b VDDA e1} {xe2 0.42 4 den_b VGND e1}
-column {xe3 0.84 0.18 e1 VDDA e2} {xe4 0.42 0.18 e1 VGND e2}
-column {xe5 0.84 0.18 det_en dp_b VDDA} {xe7 0.84 0.18 det_en dp_b e3}
-column {xe6 0.84 0.18 e2 dp_b VDDA} {xe8 0.84 0.18 e2 VGND e3}
-column {xe9 0.84 0.18 dp_b VDDA dp} {xe10 0.42 0.18 dp_b VGND dp}
-column {xe11 0.42 1 dp_b VDDA ref1} -
-column - {xe12 0.42 0.7 dp VGND ref2}
-
 # ref1 source and the reference switches
 column {xr1p 0.42 0.18 det_en VDDA vp1} {xr1s 0.42 0.18 det_en r1 vp1}
 column {xr1d 1 0.5 vp1 vp1 VDDA} {xr2s 0.42 0.18 det_en r2 ref2}
 column {xr1o 1 0.5 vp1 VDDA ref1} {xse 2 0.18 det_en tail_end te}
+
+# Reference start pulse: pull-up and pull-down, inverter, NAND, then the switch pair on ep.
+# Every fF on ep lengthens the pulse, so ep stays within the last two columns and the MIM,
+# which stands over the MS_START switch. ew passes that switch to the first units of the row.
+column {xe11 0.42 1 dp_b VDDA ref1} -
+column - {xe12 0.42 0.7 dp VGND ref2}
+column {xe9 0.84 0.18 dp_b VDDA dp} {xe10 0.42 0.18 dp_b VGND dp}
+column {xe5 0.84 0.18 det_en dp_b VDDA} {xe7 0.84 0.18 det_en dp_b e3}
+column {xe6 0.84 0.18 ep dp_b VDDA} {xe8 0.84 0.18 ep VGND e3}
+set x_switch [column {xe1 0.42 0.18 det_en VDDA ep} {xe2 0.42 0.18 det_en ep ew}]
 
 # MS_START tail switch, 6 um in two fingers
 column - {xss_1 3 0.18 det_en tail_start ts}
@@ -280,16 +288,19 @@ column - {xss_2 3 0.18 det_en ts tail_start}
 # MS_END tail (4), r1 and r2 the reference sinks, s0 to s5 the diode's sink groups (8, 4, 4, 4,
 # 3, 2), v1 to v5 the ramp line's starve devices (3 each), dv and dw the step timing's (2 each).
 # The odd unit of each three-unit group sits beside the tail.
+# The start pulse's three units (ew, xe3) are the one group left out of the mirror. They sit
+# between the first units of the left half, next to their switch, so that ew stays short.
 set half_row {s0 v1 s1 te s2 dv s3 s0 v2 r1 s4 iref s1 v3 s0 s2 dw te s3 v4 s5 s0 v5}
 set middle_left {s4 v1 v2}
 set middle_right {v3 v4 v5}
-set row [concat dummy $half_row $middle_left ts $middle_right \
+set left_half [concat {ew s0 ew v1 ew} [lrange $half_row 2 end]]
+set row [concat dummy $left_half $middle_left ts $middle_right \
   [lreverse [lmap u $half_row {expr {$u eq "r1" ? "r2" : $u}}]] dummy]
 set count {}
 set row_x0 $cursor
 foreach unit $row {
   dict incr count $unit
-  set name x[string map {iref di} $unit]_[dict get $count $unit]
+  set name x[string map {iref di ew e3} $unit]_[dict get $count $unit]
   if {$unit eq "dummy"} {
     column - [list $name 1 0.5 tie VGND VGND]
   } elseif {$unit eq "ts"} {
@@ -300,6 +311,12 @@ foreach unit $row {
 }
 set row_x1 $cursor
 
+# Start pulse MIM over the empty pfet row above the left end of the mirror row, its bottom
+# plate dropping onto ep beside the switch pair. The plate keeps 1.3 um below the rail, whose
+# metal3 under the top plate's via stack is unrelated metal to it.
+set mim_y [expr {[lindex $rail_vdda 0] - 1.3 - (3 + 1.86) / 2.0}]
+mim xec 3 [expr {$x_switch + (3 + 1.86) / 2.0}] $mim_y ep left
+
 # ---------------------------------------------------------------------------------------------
 # M2 gate group
 # Everything for vbp_nl sits right of the mirror row, whose unit fingers are the group's sinks
@@ -308,10 +325,10 @@ set row_x1 $cursor
 # stretch.
 
 # step timing
-column {xda 0.84 0.18 nl_on VDDA da_b} {xdb 0.42 0.18 nl_on da_b dv}
-column {xdd 0.84 0.18 da_b VDDA da} {xde 0.42 0.18 da_b VGND da}
-column {xdf 0.84 0.18 da VDDA db_b} {xdg 0.42 0.18 da db_b dw}
-column {xdi 0.84 0.18 db_b VDDA db} {xdj 0.42 0.18 db_b VGND db}
+column {xqa 0.84 0.18 nl_on VDDA da_b} {xqb 0.42 0.18 nl_on da_b dv}
+column {xqd 0.84 0.18 da_b VDDA da} {xqe 0.42 0.18 da_b VGND da}
+column {xqf 0.84 0.18 da VDDA db_b} {xqg 0.42 0.18 da db_b dw}
+column {xqi 0.84 0.18 db_b VDDA db} {xqj 0.42 0.18 db_b VGND db}
 
 # nl_on complements, nl_b for the park delay and the resets, pn for the first step
 column {xi3 0.84 0.18 nl_on VDDA nl_b} {xi4 0.42 0.18 nl_on VGND nl_b}
