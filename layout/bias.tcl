@@ -60,11 +60,11 @@ set rail_vdda [list [expr {$y_p + 3.1}] [expr {$y_p + 3.7}]]
 # nets, the pfet's track lies above.
 set tracks {
   iref 0  nl_on 0  kr 0  e3 1  s0 1  t1 1  t2 1  t3 1  t4 1  t5 1  mr 1  dp 2  v1 2  jr 2
-  te 3  da 3  ts 4  db 4  r1 5  s4 5  r2 6  nl_b 6  det_en 7  s1 7  s2 8
-  ew 9  dv 9  d1 9  d3 9  u1 9  tail_start 10  s3 10  tail_end 11  v2 11  den_b 12  v3 12
-  dw 13  d2 13  vbp_nl 13  v4 14  ref2 15  ep 15  s5 15  dp_b 16  v5 16
+  te 3  da 3  ts 4  db 4  s4 5  r2 6  nl_b 6  det_en 7  s1 7  s2 8
+  dv 9  d1 9  d3 9  u1 9  tail_start 10  s3 10  tail_end 11  v2 11  ep 12  v3 12
+  dw 13  d2 13  vbp_nl 13  v4 14  ref2 15  s5 15  dp_b 16  v5 16
   ref1 17  da_b 17  db_b 17  pn 17  vp1 18  pc 18  q1 18  u2 18  u3 18  u4 18  u5 18
-  q2 19  q3 19  q4 19  q5 19
+  r1 19  q2 19  q3 19  q4 19  q5 19
 }
 proc track_y {net} {
   global tracks y_t0 pitch
@@ -261,46 +261,42 @@ proc column {p n} {
   return $x
 }
 
-# det_en complement
-column {xi1 0.84 0.18 det_en VDDA den_b} {xi2 0.42 0.18 det_en VGND den_b}
-
-# ref1 source and the reference switches
-column {xr1p 0.42 0.18 det_en VDDA vp1} {xr1s 0.42 0.18 det_en r1 vp1}
-column {xr1d 1 0.5 vp1 vp1 VDDA} {xr2s 0.42 0.18 det_en r2 ref2}
-column {xr1o 1 0.5 vp1 VDDA ref1} {xse 2 0.18 det_en tail_end te}
-
-# Reference start pulse: pull-up and pull-down, inverter, NAND, then the switch pair on ep.
-# Every fF on ep lengthens the pulse, so ep stays within the last two columns and the MIM,
-# which stands over the MS_START switch. ew passes that switch to the first units of the row.
-column {xe11 0.42 1 dp_b VDDA ref1} -
-column - {xe12 0.42 0.7 dp VGND ref2}
-column {xe9 0.84 0.18 dp_b VDDA dp} {xe10 0.42 0.18 dp_b VGND dp}
+# Reference start pulse at the left edge: switch pair, NAND, inverter, then the pull-up and
+# pull-down. ep stays within the first two columns and the MIM above them.
+set x_pulse [column {xe1 0.42 0.18 det_en VDDA ep} {xe2 0.42 1.4 det_en VGND ep}]
+column {xe6 0.84 0.18 ep VDDA dp_b} {xe8 0.84 0.18 ep VGND e3}
 column {xe5 0.84 0.18 det_en dp_b VDDA} {xe7 0.84 0.18 det_en dp_b e3}
-column {xe6 0.84 0.18 ep dp_b VDDA} {xe8 0.84 0.18 ep VGND e3}
-set x_switch [column {xe1 0.42 0.18 det_en VDDA ep} {xe2 0.42 0.18 det_en ep ew}]
+column {xe9 0.84 0.18 dp_b VDDA dp} {xe10 0.42 0.18 dp_b VGND dp}
 
-# MS_START tail switch, 6 um in two fingers
-column - {xss_1 3 0.18 det_en tail_start ts}
-column - {xss_2 3 0.18 det_en ts tail_start}
+# Leave 0.1 um more than the usual gap here. Without it the implants of this column stand
+# under 0.38 um from the inverter's, against the psdm and nsdm spacing.
+set cursor [expr {$cursor + 0.1}]
+column {xe11 0.42 0.8 dp_b VDDA ref1} {xe12 0.42 0.7 dp VGND ref2}
+
+# ref1 source over the reference and tail switches, which stand next to the mirror row so that
+# r1, r2, te and ts stay short; the diode in three 1/0.5 fingers
+column {xr1o 1 0.5 vp1 ref1 VDDA} {xr2s 0.42 0.18 det_en ref2 r2}
+column {xr1d_1 1 0.5 vp1 VDDA vp1} {xr1s 0.42 0.18 det_en r1 vp1}
+column {xr1d_2 1 0.5 vp1 vp1 VDDA} {xse 2 0.18 det_en te tail_end}
+column {xr1d_3 1 0.5 vp1 VDDA vp1} {xss_1 3 0.18 det_en tail_start ts}
+column {xr1p 0.42 0.18 det_en VDDA vp1} {xss_2 3 0.18 det_en ts tail_start}
 
 # Mirror row: unit fingers of 1/0.5 on the iref line, interdigitated and mirrored about the
 # MS_START tail (xts, 3/0.18), with a dummy at each end. iref is the diode (2 units), te the
-# MS_END tail (4), r1 and r2 the reference sinks, s0 to s5 the diode's sink groups (8, 4, 4, 4,
-# 3, 2), v1 to v5 the ramp line's starve devices (3 each), dv and dw the step timing's (2 each).
-# The odd unit of each three-unit group sits beside the tail.
-# The start pulse's three units (ew, xe3) are the one group left out of the mirror. They sit
-# between the first units of the left half, next to their switch, so that ew stays short.
-set half_row {s0 v1 s1 te s2 dv s3 s0 v2 r1 s4 iref s1 v3 s0 s2 dw te s3 v4 s5 s0 v5}
-set middle_left {s4 v1 v2}
-set middle_right {v3 v4 v5}
-set left_half [concat {ew s0 ew v1 ew} [lrange $half_row 2 end]]
-set row [concat dummy $left_half $middle_left ts $middle_right \
-  [lreverse [lmap u $half_row {expr {$u eq "r1" ? "r2" : $u}}]] dummy]
+# MS_END tail (4), r1 and r2 the reference sinks (3 and 1), s0 to s5 the diode's sink groups
+# (8, 4, 4, 4, 3, 2), v1 to v5 the ramp line's starve devices (3 each), dv and dw the step
+# timing's (2 each). The odd unit of each three-unit group and the single r2 unit sit beside
+# the tail. The te and r1 pairs sit nearer the middle than the sinks, because their switches
+# are at the left end and every um of their tracks adds to bias_settle.
+set half_row {s0 v1 s1 s0 s2 dv s3 s0 v2 s3 s4 iref s1 v3 te s2 dw s0 r1 v4 s5 te v5}
+set middle_left {s4 v1 v2 r1}
+set middle_right {r2 v3 v4 v5}
+set row [concat dummy $half_row $middle_left ts $middle_right [lreverse $half_row] dummy]
 set count {}
 set row_x0 $cursor
 foreach unit $row {
   dict incr count $unit
-  set name x[string map {iref di ew e3} $unit]_[dict get $count $unit]
+  set name x[string map {iref di} $unit]_[dict get $count $unit]
   if {$unit eq "dummy"} {
     column - [list $name 1 0.5 tie VGND VGND]
   } elseif {$unit eq "ts"} {
@@ -311,11 +307,11 @@ foreach unit $row {
 }
 set row_x1 $cursor
 
-# Start pulse MIM over the empty pfet row above the left end of the mirror row, its bottom
-# plate dropping onto ep beside the switch pair. The plate keeps 1.3 um below the rail, whose
-# metal3 under the top plate's via stack is unrelated metal to it.
-set mim_y [expr {[lindex $rail_vdda 0] - 1.3 - (3 + 1.86) / 2.0}]
-mim xec 3 [expr {$x_switch + (3 + 1.86) / 2.0}] $mim_y ep left
+# Start pulse MIM over the pfets of the first four columns, its bottom plate dropping onto ep
+# beside the switch pair. The plate keeps 1.3 um below the rail, whose metal3 under the top
+# plate's via stack is unrelated metal to it.
+set mim_y [expr {[lindex $rail_vdda 0] - 1.3 - (4 + 1.86) / 2.0}]
+mim xec 4 [expr {$x_pulse + 2.2}] $mim_y ep left
 
 # ---------------------------------------------------------------------------------------------
 # M2 gate group
