@@ -569,3 +569,23 @@ tt, ss and ff on the schematic), and shortens the REF1 pull-up to 0.42/0.8. Over
 and pull-up lengths of 0.8 to 0.85 um the extracted decks stay between 2.62 and 2.71 ns at ss, and with 10 fF
 added on ep the schematic decks stay under 2.1 ns at every corner. On the schematic bias the trip bench reads 1.40, 2.01 and 2.27 ns, and the
 mean VDDA current at tt rises from 165 to 175 uA (``signoff sim`` trip and wake at 67382c1).
+
+The drawn M2 gate group slowed M2's turn-on
+-------------------------------------------
+
+With the drawn bias in the whole circuit (``make wake-corners`` at 4673a22 with the bias's layout key in
+signoff/artrise.toml) M2 settled in 4.43, 6.39 and 3.55 ns at tt, ss and ff against 4 ns, and VGND read 21.2,
+12.8 and 26.2 mV. On the schematic bias the same runs give 3.20, 3.74 and 3.00 ns. The ramp line's taps and inner
+nodes carry 6 to 11 fF of wiring against a few fF of gates, so each stage took about 1.2 ns at ss instead of 0.55
+ns, and nl_on reached the bias 0.55 ns later under 32 fF of wiring. Each sink group's drain spans its fingers
+across the mirror row, 32 fF that sits at VGND until its switch closes and then pulls vbp_nl down, so M2 peaked at
+1.9 mA at tt and 2.4 mA at ff. Removing the extracted capacitors of the inner nodes alone took m2_settle at ss to
+3.85 ns, and of the taps alone to 3.99 ns.
+
+These figures come from the wake decks of that run, cut to 40 ns, with devices of the extracted bias changed.
+Twice the starve current, 0.42/2 retiring pfets and twice-wide tap inverters gave 2.84, 4.27 and 2.16 ns. A local
+nl_on buffer added to that gave 2.66, 3.88 and 2.03 ns, with VGND at 25.6, 14.4 and 27.7 mV. Cutting the sink and
+starve drains' wiring to 15% as well, as sink groups drawn beside their switches would, gave 3.19, 4.19 and 2.44 ns.
+None of these holds m2_settle at ss with margin and VGND at or below the schematic's. The ramp line needs stage
+delays set by drawn capacitance, as the start pulse now has, and the whole circuit keeps the bias as its
+schematic until that is built. The entry bias_extracted_in_whole_circuit in signoff/pending says so.
