@@ -508,6 +508,19 @@ extracted. The smallest hysteresis over the same seeds is now 31.2 mV, and the n
 and 44.5 mV (the larger of the two detectors) at ff. At the ss, 1.98 V, 85 C crossing the larger hysteresis is
 48.1 mV against the 50 mV of hysteresis_high. A copy of 2.9 um gave only 30.4 mV over the seeds.
 
+The smallest hysteresis missed 30 mV again once the bias grew
+--------------------------------------------------------------
+
+With the revised bias (the M2 gate group's sinks and the 15 uA REF1 source line on the iref line) the
+same 20 seeds at ss read the smallest hysteresis at 29.73 mV at sample 16 (CI run of 4dfbc34), against the 30
+mV of hysteresis_low_mismatch. A 3.4 um copy xhm lifted it to 30.65 mV, but took the larger hysteresis at
+the ss, 85 C, 1.98 V crossing to 50.05 mV against the 50 mV of hysteresis_high (``make crossings``). The
+copy is now 3.3 um, drawn and extracted: 30.35 mV over the seeds at ss and 49.41 mV at that crossing
+(``signoff sim`` trip, uncommitted on 4dfbc34). Both rows hold by under 0.5 mV. The window between them is
+narrow because the hysteresis grows with temperature and supply (35.9 mV at ss nominal, 49.4 mV at ss, 85
+C, 1.98 V) and its mismatch spread is about 2 mV sigma; a hysteresis that follows kT/q less would widen it,
+and that is open.
+
 Charge-sharing steps and a sink ramp in place of the boost
 -----------------------------------------------------------
 

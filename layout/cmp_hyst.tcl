@@ -75,7 +75,7 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
 # and 0.5 um clear of their neighbours, because oa's capacitance sets the detector delay.
 set rail_vgnd 0.25
 set w_load 3
-set w_copy 3.1
+set w_copy 3.3
 set w_inv 2
 set l_inv 0.42
 set load_top [expr {13.18 + $w_load}]

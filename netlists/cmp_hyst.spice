@@ -18,9 +18,10 @@ xlo oa mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.
 
 * hysteresis
 * While out is low a third copy of the load nearly doubles the pull-up on oa, so the rising trip
-* needs the pair split about 1.9:1; the falling trip stays at inn. 3.1 um lifts the smallest
-* hysteresis over 20 seeds at ss to 31 mV and keeps the largest at the crossings near 48 mV.
-xhm hx mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.1 l=0.5 ad=0.899 as=0.899 pd=6.78 ps=6.78
+* needs the pair split about 1.9:1; the falling trip stays at inn. 3.3 um holds the smallest
+* hysteresis over 20 seeds at ss at 30.3 mV (3.1 um read 29.7 mV once the bias grew) and the
+* largest at the crossings at 49.4 mV (3.4 um read 50.05 mV at ss, 85 C, 1.98 V).
+xhm hx mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
 * minimum lvt switch, driven by out. Its source sits near the inverter's switching point, which
 * was 0.67 V at sf, -40 C, 1.62 V with a pfet_01v8 inverter; a minimum pfet_01v8 switch barely
 * conducted there and cut the copy's current, so the hysteresis followed the corner as well as kT/q.
