@@ -79,7 +79,8 @@ set w_copy 3.3
 set w_inv 2
 set l_inv 0.42
 set load_top [expr {13.18 + $w_load}]
-set rail_vdda [expr {$load_top + 0.8}]
+# the rail clears the taller of the load and the hysteresis copy by the diffusion spacing
+set rail_vdda [expr {13.18 + max($w_load, $w_copy) + 0.8}]
 set y_tail 2.5
 set y_mir 4.8
 set y_oa 7.0
