@@ -516,7 +516,8 @@ same 20 seeds at ss read the smallest hysteresis at 29.73 mV at sample 16 (CI ru
 mV of hysteresis_low_mismatch. A 3.4 um copy xhm lifted it to 30.65 mV, but took the larger hysteresis at
 the ss, 85 C, 1.98 V crossing to 50.05 mV against the 50 mV of hysteresis_high (``make crossings``). The
 copy is now 3.3 um, drawn and extracted: 30.35 mV over the seeds at ss and 49.41 mV at that crossing
-(``signoff sim`` trip, uncommitted on 4dfbc34). Both rows hold by under 0.5 mV. The window between them is
+(``signoff sim`` trip, uncommitted on 4dfbc34). Drawn 0.3 um taller than the loads, the copy's diffusion came
+within 0.27 um of the VDDA rail's tap, which DRC caught; the rail now clears the taller device. Both rows hold by under 0.5 mV. The window between them is
 narrow because the hysteresis grows with temperature and supply (35.9 mV at ss nominal, 49.4 mV at ss, 85
 C, 1.98 V) and its mismatch spread is about 2 mV sigma; a hysteresis that follows kT/q less would widen it,
 and that is open.
@@ -599,6 +600,35 @@ These figures come from the wake decks of that run, cut to 40 ns, with devices o
 Twice the starve current, 0.42/2 retiring pfets and twice-wide tap inverters gave 2.84, 4.27 and 2.16 ns. A local
 nl_on buffer added to that gave 2.66, 3.88 and 2.03 ns, with VGND at 25.6, 14.4 and 27.7 mV. Cutting the sink and
 starve drains' wiring to 15% as well, as sink groups drawn beside their switches would, gave 3.19, 4.19 and 2.44 ns.
-None of these holds m2_settle at ss with margin and VGND at or below the schematic's. The ramp line needs stage
-delays set by drawn capacitance, as the start pulse now has, and the whole circuit keeps the bias as its
-schematic until that is built. The entry bias_extracted_in_whole_circuit in signoff/pending says so.
+None of these held m2_settle at ss with margin and VGND at or below the schematic's.
+
+Probes on the extracted bias at ss, -40 C (the same wake decks, cut to 60 ns) found four causes. nl_on reaches
+some 30 gates across the group, about 60 fF with its wiring, and the sequencer's pin buffer took 2 ns to edge
+it, so every switch on nl_on closed late. The starve devices were unit fingers in the mirror row, so each
+stage's drain v and the step timing's dv and dw carried 20 to 30 fF of track. Each tap also drove the next
+stage's 0.42/4 pull-up, 15 fF of gate. And da and db, the step timing, came 1.4 and 3.1 ns after det_en
+against 0.5 and 0.8 ns on the schematic. In deck edits of that run a local nl_on buffer took m2_settle at ss
+from 6.43 to 6.23 ns, the starve devices moved beside their stages to 5.83 ns, twice their current to 4.48
+ns, the pull-ups' gates on VGND to 3.79 ns and twice-wide tap and step inverters to 3.54 ns.
+
+These were drawn in commit 9c9f1e4, whose bias the commit after it set back: nl_on drives one small inverter and a 4/2 um inverter
+drives the group's copy nlx; each ramp stage has a 6/0.5 starve nfet in two fingers beside it (30 uA) and its
+0.42/4 pull-up's gate on a VGND track; the tap inverters and da's and db's are twice logic size; the step
+timing's starve nfets are 10/0.5 (50 uA), because at 25 uA db came 1.2 ns after det_en at tt and its step
+landed on M2's rising current. The mirror row lost its 19 starve fingers. Its first drawing moved iref to track
+14 of the channel; the mirror row's gate wires then rose across det_en's and the tails' tracks, det_en's edge
+kicked iref up by 6 mV, and the trip bench read bias_settle at 7.17, 4.34 and 9.29 ns at tt, ss and ff. With
+iref back on the lowest track bias_settle reads 2.32, 2.50 and 2.18 ns, and DRC and LVS pass.
+
+``signoff run signoff/artrise.toml`` at 9c9f1e4, with the bias's layout key in place, met m2_settle (2.29, 3.45
+and 1.80 ns at tt, ss and ff) and read VGND at 21.5, 14.4 and 25.3 mV, but missed five rows that the schematic
+bias meets: model_agreement (31.6 to 37.3%, the model's VGND about a third high, its M2 ramp fitted to the
+old shape); m1_off_at_ref2_mismatch (65.1 uA at tt, sample 9, because M2 now peaks near 1.9 mA at tt and VVDD
+reaches REF2 sooner); sleep_in_step_woke and reset_in_step_woke at ff, 60 ns (the wake is 4 ns faster at ff, so
+60 ns falls after ready); m1_current_rise at ff (2.92 ns against 3); and bias_current took 191.8 uA at tt of its
+200 uA, because the starve and step-timing currents flow on every edge. M2's peak comes from the sink groups'
+drains, about 20 fF each, which pull M2's gate when their switches close. Switching the sinks at the source
+instead cut M2's current by a quarter at ss through the switches' degeneration. The whole circuit keeps the
+bias as its schematic; the entry bias_extracted_in_whole_circuit in signoff/pending lists what the drawn group of 9c9f1e4 still needs:
+sink switches beside their fingers, less step-timing current, a model refit and interruption times that fall
+in POST_BOOST at ff.

@@ -58,14 +58,11 @@ set rail_vdda [list [expr {$y_p + 3.1}] [expr {$y_p + 3.7}]]
 # Tracks from the bottom. Nets of the left part, the mirror row and the M2 gate group share a
 # track where their spans do not meet. Where a pfet and an nfet share a column on different
 # nets, the pfet's track lies above.
-# iref keeps the lowest track: the mirror row's gate wires rise to it, and on a high track they
-# crossed det_en and the tail drains, whose edges then kicked the line.
 set tracks {
-  iref 0  kr 0  e3 1  s0 1  t1 1  t2 1  t3 1  t4 1  t5 1  mr 1
-  dp 2  v1 2  v2 2  v3 2  v4 2  v5 2  jr 2
+  iref 0  nl_on 0  kr 0  e3 1  s0 1  t1 1  t2 1  t3 1  t4 1  t5 1  mr 1  dp 2  v1 2  jr 2
   te 3  da 3  ts 4  db 4  s4 5  r2 6  nl_b 6  det_en 7  s1 7  s2 8
-  dv 9  d1 9  d3 9  u1 9  tail_start 10  s3 10  tail_end 11  nlx 11  ep 12  nl_on 12
-  dw 13  d2 13  vbp_nl 13  nlb0 14  ref2 15  s5 15  dp_b 16  VGND 16
+  dv 9  d1 9  d3 9  u1 9  tail_start 10  s3 10  tail_end 11  v2 11  ep 12  v3 12
+  dw 13  d2 13  vbp_nl 13  v4 14  ref2 15  s5 15  dp_b 16  v5 16
   ref1 17  da_b 17  db_b 17  pn 17  vp1 18  pc 18  q1 18  u2 18  u3 18  u4 18  u5 18
   r1 19  q2 19  q3 19  q4 19  q5 19
 }
@@ -287,14 +284,13 @@ column {xr1p 0.42 0.18 det_en VDDA vp1} {xss_2 3 0.18 det_en ts tail_start}
 # Mirror row: unit fingers of 1/0.5 on the iref line, interdigitated and mirrored about the
 # MS_START tail (xts, 3/0.18), with a dummy at each end. iref is the diode (2 units), te the
 # MS_END tail (4), r1 and r2 the reference sinks (3 and 1), s0 to s5 the diode's sink groups
-# (8, 4, 4, 4, 3, 2). The odd unit of each three-unit group sits left of the tail and the single
-# r2 unit right of it. The te and r1 pairs sit nearer the middle than the sinks, because their
-# switches are at the left end and every um of their tracks adds to bias_settle. The starve
-# devices of the ramp line and the step timing stand beside their stages instead: in this row
-# their drains took 20 to 30 fF of track each.
-set half_row {s0 s1 s0 s2 s3 s0 s3 s4 iref s1 te s2 s0 r1 s5 te}
-set middle_left {s4 r1}
-set middle_right {r2}
+# (8, 4, 4, 4, 3, 2), v1 to v5 the ramp line's starve devices (3 each), dv and dw the step
+# timing's (2 each). The odd unit of each three-unit group and the single r2 unit sit beside
+# the tail. The te and r1 pairs sit nearer the middle than the sinks, because their switches
+# are at the left end and every um of their tracks adds to bias_settle.
+set half_row {s0 v1 s1 s0 s2 dv s3 s0 v2 s3 s4 iref s1 v3 te s2 dw s0 r1 v4 s5 te v5}
+set middle_left {s4 v1 v2 r1}
+set middle_right {r2 v3 v4 v5}
 set row [concat dummy $half_row $middle_left ts $middle_right [lreverse $half_row] dummy]
 set count {}
 set row_x0 $cursor
@@ -324,24 +320,15 @@ mim xec 4 [expr {$x_pulse + 2.2}] $mim_y ep left
 # redrawn group must keep clear of the spans there. Track ends that no via reaches are listed in
 # stretch.
 
-# nl_on buffer: the port sees one small inverter, nlx reaches the rest of the group
-column {xn1 0.84 0.18 nl_on VDDA nlb0} {xn2 0.42 0.18 nl_on VGND nlb0}
-column {xn3_1 2 0.18 nlb0 VDDA nlx} {xn4 2 0.18 nlb0 VGND nlx}
-column {xn3_2 2 0.18 nlb0 nlx VDDA} -
-
-# step timing, each starve nfet in two fingers beside its inverter
-column {xqa 0.84 0.18 nlx VDDA da_b} {xqb 0.42 0.18 nlx da_b dv}
-column - {xqc_1 5 0.5 iref dv VGND}
-column - {xqc_2 5 0.5 iref VGND dv}
-column {xqd 1.68 0.18 da_b VDDA da} {xqe 0.84 0.18 da_b VGND da}
+# step timing
+column {xqa 0.84 0.18 nl_on VDDA da_b} {xqb 0.42 0.18 nl_on da_b dv}
+column {xqd 0.84 0.18 da_b VDDA da} {xqe 0.42 0.18 da_b VGND da}
 column {xqf 0.84 0.18 da VDDA db_b} {xqg 0.42 0.18 da db_b dw}
-column - {xqh_1 5 0.5 iref dw VGND}
-column - {xqh_2 5 0.5 iref VGND dw}
-column {xqi 1.68 0.18 db_b VDDA db} {xqj 0.84 0.18 db_b VGND db}
+column {xqi 0.84 0.18 db_b VDDA db} {xqj 0.42 0.18 db_b VGND db}
 
 # nl_on complements, nl_b for the park delay and the resets, pn for the first step
-column {xi3 0.84 0.18 nlx VDDA nl_b} {xi4 0.42 0.18 nlx VGND nl_b}
-column {xgi 0.84 0.18 nlx VDDA pn} {xgj 0.84 0.18 nlx VGND pn}
+column {xi3 0.84 0.18 nl_on VDDA nl_b} {xi4 0.42 0.18 nl_on VGND nl_b}
+column {xgi 0.84 0.18 nl_on VDDA pn} {xgj 0.84 0.18 nl_on VGND pn}
 
 # park delay
 column {xw1 0.42 4 nl_b VDDA d1} {xw2 0.42 8 nl_b VGND d1}
@@ -350,35 +337,28 @@ column {xw3 0.84 0.18 d1 VDDA d2} {xw4 0.42 0.18 d1 VGND d2}
 column {xw5 0.84 0.18 d2 VDDA d3} {xw6 0.42 0.18 d2 VGND d3}
 
 # park and clamp over the first sink switch, 6.4 um in two fingers
-column {xpk 0.42 1 nlx VDDA vbp_nl} {xs0s_1 3.2 0.18 nlx s0 vbp_nl}
-column {xpc1 1 0.18 nlx VDDA pc} {xs0s_2 3.2 0.18 nlx vbp_nl s0}
+column {xpk 0.42 1 nl_on VDDA vbp_nl} {xs0s_1 3.2 0.18 nl_on s0 vbp_nl}
+column {xpc1 1 0.18 nl_on VDDA pc} {xs0s_2 3.2 0.18 nl_on vbp_nl s0}
 column {xpc2 1 0.18 d3 pc vbp_nl} -
 
-# Ramp line. Each stage's slow pull-up stands over the sink switch of the tap before it; its
-# gate sits on a VGND track, strapped to the rail in the first stage, where no switch stands
-# below. The starve nfet's two fingers come next, so that v stays within the stage and u
-# between the switch pair and the tap inverter.
+# Ramp line. Each stage's slow pull-up stands over the sink switch of the tap before it, which
+# shares its gate.
 array set sink_w {1 3.2 2 3.2 3 3.2 4 2.4 5 1.6}
-set input nlx
+set input nl_on
 for {set k 1} {$k <= 5} {incr k} {
   set j [expr {$k - 1}]
   set switch -
   if {$k > 1} {set switch [list xs${j}s $sink_w($j) 0.18 $input vbp_nl s$j]}
-  set xa [column [list xl${k}a 0.42 4 VGND VDDA q$k] $switch]
-  if {$k == 1} {
-    wire VGND [expr {$xa - 0.13}] [lindex $rail_vgnd 1] [expr {$xa + 0.13}] [track_y VGND]
-  }
-  column - [list xl${k}d_1 3 0.5 iref v$k VGND]
-  column - [list xl${k}d_2 3 0.5 iref VGND v$k]
+  column [list xl${k}a 0.42 4 $input VDDA q$k] $switch
   column [list xl${k}b 0.42 0.18 $input q$k u$k] [list xl${k}c 0.42 0.18 $input u$k v$k]
-  column [list xl${k}e 1.68 0.18 u$k VDDA t$k] [list xl${k}f 0.84 0.18 u$k VGND t$k]
+  column [list xl${k}e 0.84 0.18 u$k VDDA t$k] [list xl${k}f 0.42 0.18 u$k VGND t$k]
   set input t$k
 }
 column - [list xs5s $sink_w(5) 0.18 t5 vbp_nl s5]
 
 # dead-band steps: the first's transmission gate, its pfet in two fingers, the second and third
 # step's switches, the resets
-column {xjs_1 2 0.18 pn vbp_nl jr} {xjn 2 0.18 nlx vbp_nl jr}
+column {xjs_1 2 0.18 pn vbp_nl jr} {xjn 2 0.18 nl_on vbp_nl jr}
 column {xjs_2 2 0.18 pn jr vbp_nl} {xks 2 0.18 da kr vbp_nl}
 column - {xms 2 0.18 db vbp_nl mr}
 column - {xjz 0.42 4 nl_b jr VGND}

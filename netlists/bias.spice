@@ -1,20 +1,10 @@
 * Artrise bias: reference mirror, detector tails, reference currents and the M2 gate bias
 .subckt bias VDDA VGND iref det_en nl_on vbp_nl tail_start tail_end ref1 ref2
 
-* nl_on buffer
-* nl_on reaches some 30 gates here across the M2 gate group, about 60 fF with the drawn wiring,
-* which a sequencer's pin buffer edged in 2 ns at ss; its input now sees one small inverter and a
-* 4/2 um inverter drives nlx, the copy that every switch below uses
-xn1 nlb0 nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn2 nlb0 nl_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* two 2 um fingers
-xn3 nlx nlb0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xn4 nlx nlb0 VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * nl_on complement
 * 0.84/0.42 at L = 0.18: fast edges for the switches, 0.14 nA/um of leakage held off in sleep
-xi3 nl_b nlx VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi4 nl_b nlx VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3 nl_b nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi4 nl_b nl_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference mirror
 * iref flows here in every state, from its own supply; two 1 um fingers at L = 0.5 put the
@@ -100,7 +90,7 @@ xbd vbp_nl vbp_nl VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1
 * eight unit fingers, 40 uA from nl_on itself: at ss the steps leave M2's gate some 0.25 V short
 * of conduction, and 20 uA here left m2_settle at 4.13 ns
 xs0m s0 iref VGND VGND sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-xs0s vbp_nl nlx s0 VGND sky130_fd_pr__nfet_01v8 w=6.4 l=0.18 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xs0s vbp_nl nl_on s0 VGND sky130_fd_pr__nfet_01v8 w=6.4 l=0.18 ad=1.856 as=1.856 pd=13.38 ps=13.38
 * four unit fingers each, 20 uA on taps 1 to 3
 xs1m s1 iref VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 xs1s vbp_nl t1 s1 VGND sky130_fd_pr__nfet_01v8 w=3.2 l=0.18 ad=0.928 as=0.928 pd=7.38 ps=7.38
@@ -118,46 +108,41 @@ xs5s vbp_nl t5 s5 VGND sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 ad=0.464 as=0.464 pd
 * ramp line
 * Each tap follows the one before by one starved edge in either direction, so the sinks step up
 * after nl_on rises and step down again, in the same order, after it falls. On the way up the inner
-* node u falls through a starve nfet on the iref line, so the step is C V / I with I fixed by iref
-* and V the drop to a mid-supply threshold, which grows with VDDA. On the way down a long pfet
-* starves the inner node's rise. Drawn, u carries some 6 fF of
-* wiring against 3 fF of gates, and the starve nfet stands beside its stage: on a unit finger in
-* the mirror row its drain v took 30 fF of track, which u then shared on each edge.
-* stage 1: a 6/0.5 starve nfet in two fingers, 30 uA, which holds m2_settle at ss near 3.6 ns;
-* 20 uA read 3.87 ns there for 1 mV less VGND at tt. 0.42/4 starves the rise, its gate on
-* VGND so that it loads no tap (its 15 fF of gate on the tap before took 0.3 ns a stage at ss).
-xl1a q1 VGND VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1b u1 nlx q1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1c u1 nlx v1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1d v1 iref VGND VGND sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-* tap inverter at twice logic size: each tap drives a sink switch and the next stage
-xl1e t1 u1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.92 ps=3.92
-xl1f t1 u1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* node falls through a unit finger on the mirror line, so the step is C V / I with I fixed by iref
+* and V the drop to a mid-supply threshold; it grows with VDDA, so the ramp runs longer at ff than
+* at ss. On the way down a long pfet starves the inner node's rise.
+* stage 1: three unit fingers starve the fall, 15 uA; 0.42/4 starves the rise
+xl1a q1 nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1b u1 nl_on q1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1c u1 nl_on v1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1d v1 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl1e t1 u1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl1f t1 u1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * stages 2 to 5 as stage 1
-xl2a q2 VGND VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2a q2 t1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl2b u2 t1 q2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl2c u2 t1 v2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl2d v2 iref VGND VGND sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xl2e t2 u2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.92 ps=3.92
-xl2f t2 u2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xl3a q3 VGND VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2d v2 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl2e t2 u2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl2f t2 u2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3a q3 t2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl3b u3 t2 q3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl3c u3 t2 v3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl3d v3 iref VGND VGND sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xl3e t3 u3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.92 ps=3.92
-xl3f t3 u3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xl4a q4 VGND VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3d v3 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl3e t3 u3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl3f t3 u3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl4a q4 t3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl4b u4 t3 q4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl4c u4 t3 v4 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl4d v4 iref VGND VGND sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xl4e t4 u4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.92 ps=3.92
-xl4f t4 u4 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xl5a q5 VGND VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl4d v4 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl4e t4 u4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl4f t4 u4 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl5a q5 t4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl5b u5 t4 q5 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl5c u5 t4 v5 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl5d v5 iref VGND VGND sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xl5e t5 u5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.92 ps=3.92
-xl5f t5 u5 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl5d v5 iref VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=3 ad=0.435 as=0.58 pd=3.87 ps=5.16
+xl5e t5 u5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl5f t5 u5 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dead-band steps
 * M2's gate crosses the dead band in three charge-sharing steps, each into a small reservoir on
@@ -166,32 +151,29 @@ xl5f t5 u5 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 p
 * is not (0.65 V of 1.98 V at ff, 1.07 V of 1.62 V at ss), so they are sized to stay inside the
 * band at ff and the sinks cross the rest at ss.
 * pn: nl_on's complement for the steps alone, so that its edge is not slowed by the park delay
-xgi pn nlx VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgj pn nlx VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgi pn nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgj pn nl_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * first step: 40 fF of MIM against the gate's 100 fF in the dead band, through a transmission
 * gate so that it shares fully at every corner
 xjs vbp_nl pn jr VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xjn vbp_nl nlx jr VGND sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjn vbp_nl nl_on jr VGND sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xjc VDDA jr sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * 0.42/4 resets: the reservoirs empty over some tens of ns after nl_on falls
 xjz jr nl_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * step timing
-* da and db follow nl_on by about 0.3 and 0.6 ns, each through a starved fall, so that each step
-* lands before the next is taken and the package sees three smaller edges. The starve nfets stand
-* beside their inverters for the ramp line's reason, at 50 uA in two 5/0.5 fingers, and da and db
-* each drive a 2 um switch across the group, so their inverters are twice logic size. At 25 uA db
-* came 1.2 ns after nl_on at tt, and its step landed on M2's rising current: 4 mV more VGND.
-xqa da_b nlx VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqb da_b nlx dv VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqc dv iref VGND VGND sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xqd da da_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.92 ps=3.92
-xqe da da_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* da and db follow nl_on by about 0.3 and 0.6 ns, each through a starved fall on the mirror line,
+* so that each step lands before the next is taken and the package sees three smaller edges
+xqa da_b nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqb da_b nl_on dv VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqc dv iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqd da da_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqe da da_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqf db_b da VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqg db_b da dw VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqh dw iref VGND VGND sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xqi db db_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.92 ps=3.92
-xqj db db_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqh dw iref VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqi db db_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqj db db_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second and third steps: 25 fF each behind a 2 um nfet; the gate is still high enough there
 * for the nfet alone to pass the share
@@ -218,8 +200,8 @@ xw6 d3 d2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd
 * park
 * 0.42/1 pull-up, independent of bias and det_en: it takes over once the ramp line has stepped
 * the sinks down, and M2's current falls over 4 ns (ff) to 7 ns (ss)
-xpk vbp_nl nlx VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpk vbp_nl nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1 um clamp pair, on once nl_on and the delayed d3 are both low: holds the gate hard at VDDA
-xpc1 pc nlx VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc1 pc nl_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc2 vbp_nl d3 pc VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

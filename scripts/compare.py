@@ -403,9 +403,9 @@ M3's gate differs:
 - single ramp: one weak inverter whose nfet, at L = 2 um, discharges the gate at a nearly constant current
   (netlists/compare_ramp.spice). Its width was found by the search below.
 
-Artrise's figures come from the wake bench of signoff/artrise.toml, with the header, the segment driver,
-the bias, the detectors and the references extracted, exactly as CI runs it (a plain wake from VVDD at
-0 V).
+Artrise's figures come from the wake bench of signoff/artrise.toml, with the header, the segment driver
+and the detectors extracted and the bias as its schematic, exactly as CI runs it (a plain wake from VVDD
+at 0 V).
 
 The domain leaves reset at the same moment in all three. In Artrise the sequencer's ready releases it, and
 in the references a bench source releases it through the same sky130_fd_sc_hd__buf_1 at the time when
