@@ -101,9 +101,11 @@ Results
 -------
 
 Every figure in this table comes from one run of ``.ci/run`` (``make test``, which runs ``signoff run`` on each
-configuration) on a clean clone of commit 7192b9d with an empty HOME, on 2026-12-24. Worst is the worst value
-over tt, ss and ff where the row applies. Margin is the distance to the limit as a share of the limit, or in
-the row's unit where the limit is zero.
+configuration) on a clean clone of commit d21790f with an empty HOME, on 2026-12-25. In the whole circuit the
+header, the segment driver, cmp_hyst, ref_start and ref_end ran extracted from their layouts, the bias as its
+schematic and the domain as kit cells from their schematics. Worst is the worst value over tt, ss and ff where
+the row applies. Margin is the distance to the limit as a share of the limit, or in the row's unit where the
+limit is zero. The goals gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -119,79 +121,103 @@ the row's unit where the limit is zero.
      - 1
      - every corner
      - met
-     - extracted header and detectors, other blocks schematic
+     - all drawn blocks extracted but the bias
    * - VGND peak-to-peak during wake-up
      - at most 90 mV
-     - 25.8 mV
+     - 21.4 mV
      - ff
-     - 71%
-     - extracted header and detectors, other blocks schematic
+     - 76%
+     - all drawn blocks extracted but the bias
    * - VGND peak-to-peak, 20 mismatch seeds at tt
      - at most 90 mV
-     - 21.2 mV
+     - 14.6 mV
      - tt
-     - 76%
-     - extracted header and detectors, other blocks schematic
+     - 84%
+     - all drawn blocks extracted but the bias
    * - VGND peak-to-peak, stretch row
      - at most 50 mV
-     - 25.8 mV
+     - 21.4 mV
      - ff
-     - 48%
-     - extracted header and detectors, other blocks schematic
+     - 57%
+     - all drawn blocks extracted but the bias
    * - VDDL peak-to-peak during wake-up
      - at most 150 mV
-     - 30.9 mV
+     - 17.7 mV
      - ff
-     - 79%
-     - extracted header and detectors, other blocks schematic
+     - 88%
+     - all drawn blocks extracted but the bias
    * - Wake edge to ready, VVDD within 5%
      - at most 60 ns
      - 46.6 ns
      - ss
      - 22%
-     - extracted header and detectors, other blocks schematic
+     - all drawn blocks extracted but the bias
    * - VVDD dip during wake-up
      - at most 20 mV
-     - 12.4 mV
+     - 12.9 mV
      - ff
-     - 38%
-     - extracted header and detectors, other blocks schematic
+     - 35%
+     - all drawn blocks extracted but the bias
    * - Header drop at 10 mA
      - at most 36 mV
      - 28.0 mV
      - ss
      - 22%
-     - extracted header with the drawn bus resistance
+     - all drawn blocks extracted but the bias
+   * - Header drop at 10 mA, header held by the drawn segment driver (signoff/power_path.toml)
+     - at most 36 mV
+     - 28.0 mV
+     - ss
+     - 22%
+     - extracted header and segment driver, SIGNOFF PASS
    * - Sleep current from VDD
      - at most 3 uA
-     - 0.81 uA
+     - 0.83 uA
      - ff
-     - 73%
-     - extracted header and detectors, other blocks schematic
+     - 72%
+     - all drawn blocks extracted but the bias
    * - Detector, reference and bias current during wake-up (mean)
      - at most 200 uA
-     - 118 uA
+     - 175 uA
      - tt
-     - 41%
-     - extracted header and detectors, other blocks schematic
+     - 12%
+     - all drawn blocks extracted but the bias
    * - MS_END above MS_START
      - at least 100 mV
-     - 170.8 mV
+     - 168.5 mV
      - ss
-     - 71%
-     - extracted detectors and references, bias schematic
+     - 68%
+     - all drawn blocks extracted but the bias
+   * - MS_END above MS_START, bias drawn (signoff/detectors.toml)
+     - at least 100 mV
+     - 166.8 mV
+     - ss
+     - 67%
+     - extracted detectors, references and bias, SIGNOFF PASS
    * - MS_END above MS_START, 20 mismatch seeds at ss
      - at least 100 mV
-     - 138.7 mV
+     - 136.2 mV
      - ss
-     - 39%
-     - extracted detectors and references, bias schematic
+     - 36%
+     - all drawn blocks extracted but the bias
    * - Model VGND peak-to-peak against the transistors
      - at most 25%
-     - 24.5%
-     - ss
-     - 0.5 points
-     - model against the extracted transistors
+     - 21.1%
+     - tt
+     - 3.9 points
+     - model against the transistors as above
+   * - Goal: VGND peak-to-peak
+     - at most 15 mV
+     - 21.4 mV
+     - ff
+     - missed (goal)
+     - all drawn blocks extracted but the bias
+   * - Goal: lane current slope
+     - at most 0.5 mA/ns
+     - 1.16 mA/ns
+     - ff
+     - missed (goal)
+     - all drawn blocks extracted but the bias
    * - Sequencer bench, failed checks
      - 0
      - 0
@@ -235,40 +261,43 @@ the row's unit where the limit is zero.
      - 0.155 ns
      - routed sequencer with its parasitics
 
-The bias row holds the mean VDDA current from the wake edge to ready. Its largest 5 ns mean is near 200 uA at ff
-for about 2 ns while the M2 boost runs. In the same run M1 carries at most 0.48 uA when VVDD crosses REF2 (ss)
-and at most 6.7 uA over 20 seeds at tt, against the project's 50 uA, and M2 settles within 3.44 ns of det_en at
-ss against 4 ns. The detectors' hysteresis is 33.8 to 43.8 mV. The wakes interrupted by a sleep or a reset in
-each step, and those that find VVDD part charged, keep VGND within 38.4 mV and VDDL within 47.0 mV, and every one
-of them wakes the domain.
+The bias row holds the mean VDDA current from the wake edge to ready. Its largest 5 ns mean is 217 uA at ff. In
+the same run VGND reads 14.1, 15.4 and 21.4 mV at tt, ss and ff, and the lane's current slope (header and VDDA
+current smoothed over 0.5 ns) 0.85, 0.72 and 1.16 mA/ns. M1 carries at most 15.8 uA when VVDD crosses REF2 (ss)
+and at most 41.5 uA over 20 seeds at tt, against the project's 50 uA, and M2 settles within 3.74 ns of det_en at
+ss against 4 ns. Every bias branch settles within 2.27 ns of det_en (ff) against 3 ns. The detectors' hysteresis
+is 35.9 to 45.8 mV at the corners and at least 30.3 mV over 20 seeds at ss. The wakes interrupted by a sleep or
+a reset in each step, and those that find VVDD part charged, keep VGND within 29.8 mV and VDDL within 31.9 mV,
+and every one of them wakes the domain.
 
-Two of the project's own budgets are missed and listed in signoff/pending. M2's current rises from 10% to 90% in
-1.89 ns at worst (ff) and M3's in 1.68 ns (ss), against 3 ns. Each has three recorded attempts in
-doc/design_notes.rst. The VGND row, which those budgets protect, holds with 71% margin.
+Two of the project's own budgets are missed and listed in signoff/pending as out of reach. M2's current rises
+from 10% to 90% in 2.15 ns at worst (ss) and M3's in 1.67 ns (ss), against 3 ns, after four and three recorded
+attempts (doc/attempts/). The VGND row, which those budgets protect, holds with 76% margin.
 
-The drawn header passes its own configuration (signoff/header.toml) with SIGNOFF PASS. signoff/artrise.toml and
-signoff/detectors.toml end in SIGNOFF OPEN, with every open item in signoff/pending. In the detectors'
-configuration the trip_gap row stays open as a 'tool:' row, because signoff fails a row while a listed block (the
-bias, a schematic there by design) has no layout. The figure itself is met there (170.8 mV at ss).
+The drawn header passes its own configuration (signoff/header.toml), the header with the drawn segment driver
+signoff/power_path.toml, and the drawn detectors, references and bias signoff/detectors.toml, each with SIGNOFF
+PASS. signoff/artrise.toml ends in SIGNOFF OPEN, with the two out-of-reach rows in signoff/pending.
 
 Main curves
 -----------
 
 .. image:: wake_corners.png
 
-A plain wake at tt, ss and ff on the transistors, with the header and detectors extracted, from ``make
-wake-corners`` (the wake bench through ``signoff sim`` at each corner's own temperature) at commit 715a101. Its
-analog circuit is that of this release, and the sequencer's count has since been made one-hot, cycle for cycle
-the same. M2 starts the wake within about 1 ns of det_en, M1 adds its
-ramped current once arm rises and is off again before VVDD reaches MS_END, and M3 takes over in POST_BOOST.
-The two large VGND events are M2's turn-on and the bias start pulse just before it. The steady ripple after
-the wake is the PRBS domain switching at 250 MHz.
+A plain wake at tt, ss and ff on the transistors, with the header, the segment driver and the detectors
+extracted and the bias as its schematic, from ``make wake-corners`` (the wake bench through ``signoff sim`` at
+each corner's own temperature) at commit 94a33a2, whose circuit differs from this release's only in the
+hysteresis copy of cmp_hyst (3.1 against 3.3 um), which no wake figure reads. M2 starts the wake within about
+1 ns of det_en: three charge-sharing steps carry its gate across the dead band and the diode's sinks then switch
+on along the ramp line. M1 adds its ramped current once arm rises and is off again before VVDD reaches MS_END,
+and M3 takes over in POST_BOOST. The largest VGND event is M2's turn-on. The steady ripple after the wake is the
+PRBS domain switching at 250 MHz.
 
 .. image:: compare_tt.png
 
 Artrise against an abrupt header (M3 alone, its gate switched by one strong inverter) and against a single
 header (M3 alone, its gate ramped by a weak driver sized for Artrise's worst wake time, 46.6 ns at ss), on the
-same package, neighbour, clock and domain, from ``make compare`` at commit 715a101 (doc/compare.rst):
+same package, neighbour, clock and domain, from ``make compare`` at commit 94a33a2 (doc/compare.rst; the same
+circuit as this release but for the hysteresis copy):
 
 .. list-table::
    :header-rows: 1
@@ -281,10 +310,10 @@ same package, neighbour, clock and domain, from ``make compare`` at commit 715a1
      - Wake (ns)
    * - tt
      - Artrise
-     - 18.8
-     - 26.0
-     - 6.0
-     - 46.5
+     - 14.1
+     - 14.2
+     - 5.3
+     - 42.5
    * - tt
      - abrupt
      - 904.7
@@ -294,14 +323,14 @@ same package, neighbour, clock and domain, from ``make compare`` at commit 715a1
    * - tt
      - single ramp
      - 28.5
-     - 28.5
+     - 28.4
      - 35.0
      - 36.7
    * - ss
      - Artrise
-     - 23.7
-     - 19.0
-     - 5.9
+     - 15.4
+     - 13.6
+     - 6.7
      - 46.6
    * - ss
      - abrupt
@@ -317,9 +346,9 @@ same package, neighbour, clock and domain, from ``make compare`` at commit 715a1
      - 46.6
    * - ff
      - Artrise
-     - 25.8
-     - 30.9
-     - 12.4
+     - 21.4
+     - 17.7
+     - 12.9
      - 42.5
    * - ff
      - abrupt
@@ -334,10 +363,10 @@ same package, neighbour, clock and domain, from ``make compare`` at commit 715a1
      - 28.1
      - 29.0
 
-The abrupt header bounces VGND 25 to 48 times as much as Artrise. The single ramp, sized to the same worst wake
-time, holds VGND about as low as Artrise, but its current stops sharply once its gate crosses the conducting
-band, and VVDD then dips by 28 to 35 mV against the specification's 20 mV at every corner. A plain header has
-no ready, so its wake time is read as VVDD within 5% of VDD, which favours the references.
+The abrupt header bounces VGND 38 to 64 times as much as Artrise. The single ramp, sized to the same worst wake
+time, bounces VGND 1.2 to 2.0 times as much, and because its current stops sharply once its gate crosses the
+conducting band, VVDD then dips by 28 to 35 mV against the specification's 20 mV at every corner. A plain header
+has no ready, so its wake time is read as VVDD within 5% of VDD, which favours the references.
 
 .. image:: sweep_vdd.png
 .. image:: sweep_temp.png
@@ -346,7 +375,8 @@ no ready, so its wake time is read as VVDD within 5% of VDD, which favours the r
 .. image:: sweep_decap_pf.png
 
 The records too long for CI run on the Verilog-A model with the sequencer RTL (``make sweeps`` at commit a338fcb,
-doc/sweeps.rst). For supply and temperature the block benches run again at each point at tt and the model is
+doc/sweeps.rst). That is the first release's circuit and model, before M2's turn-on changed; the sweeps were not
+run again. For supply and temperature the block benches run again at each point at tt and the model is
 fitted anew; the neighbour, package and decoupling sweeps reuse the fits at tt.
 
 .. list-table::
@@ -455,9 +485,10 @@ arrive within 1.2 ns of it.
 Layout
 ------
 
-The header and the three detector blocks are drawn, one Magic script a block under layout/, and pass DRC and
-LVS in ``signoff run`` on signoff/header.toml and signoff/detectors.toml. The drivers, the bias and the domain are
-schematics with junction areas and estimated wire loads.
+The header, the segment driver, the bias and the three detector blocks are drawn, one Magic script a block
+under layout/, and pass DRC and LVS in ``signoff run`` on signoff/header.toml, signoff/power_path.toml and
+signoff/detectors.toml. The whole circuit runs every block extracted but the bias, which runs there as its
+schematic (see Not run), and the domain, which is kit cells from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +502,7 @@ schematics with junction areas and estimated wire loads.
        on their gate bus, M1, guard rings on VDDL. The drawn buses come to 0.404 ohm a side at the
        high-resistance corner, the figure that the core netlist carries.
    * - cmp_hyst
-     - 271 um\ :sup:`2`
+     - 276 um\ :sup:`2`
      - input pair as a common centroid with dummies at both ends, load and its copies side by side with end
        dummies, every well tapped
    * - ref_end
@@ -480,14 +511,26 @@ schematics with junction areas and estimated wire loads.
    * - ref_start
      - 24 um\ :sup:`2`
      - the pfet diode in a tapped n-well
+   * - seg_driver
+     - 705 um\ :sup:`2`
+     - one pfet row over one nfet row with a routing channel between; the M3 gate drive at the edge that
+       faces M3's gate bus; substrate and n-well taps along both rails
+   * - bias
+     - 4338 um\ :sup:`2`
+     - the mirror row's unit fingers (iref diode, tails, reference sinks, the M2 diode's sink groups, the
+       ramp line's and step timing's starve devices) interdigitated and mirrored about the MS_START tail, with
+       a dummy at each end; M2's gate diode, five 2/0.25 fingers, at the edge that faces the header; the start
+       pulse's and the steps' reservoirs as MIMs; every well tapped
    * - sequencer
      - 59.2 um x 59.2 um die, 1718 um\ :sup:`2` of cells
      - stock flow on sky130hd (doc/flow.rst)
 
 .. image:: header.png
+.. image:: seg_driver.png
 .. image:: cmp_hyst.png
 .. image:: ref_end.png
 .. image:: ref_start.png
+.. image:: bias.png
 
 Integration
 -----------
@@ -510,10 +553,13 @@ Not run
 The following was not run, or runs only in part:
 
 - The sf and fs corners and the crossings of supply and temperature run only in ``make crossings``
-  (doc/crossings.rst), outside CI. At fs, 85 C the MS_START tail leaves saturation and the bias settles in 3.15
-  to 3.33 ns against its 3 ns budget; both stay open in signoff/pending.
-- The seg_driver, bias and domain are not drawn. They run as schematics with junction areas and estimated wire
-  loads, so signoff calls the rows of the whole circuit "met on the schematic".
+  (doc/crossings.rst, at d21790f), outside CI. At fs, 85 C the MS_START tail leaves saturation (headroom -21.4
+  and -12.2 mV) and M1 still carries 74.8 uA at REF2 at 1.62 V, and at ff and sf, -40 C, 1.62 V the bias settles
+  in 3.14 and 3.42 ns against 3 ns; all stay open in signoff/pending.
+- The bias is drawn and runs extracted in signoff/detectors.toml, but the whole circuit runs it as its
+  schematic: drawn, its M2 gate group took m2_settle to 6.4 ns at ss, and a faster drawing (commit 9c9f1e4) met
+  m2_settle but missed five other rows (doc/design_notes.rst, signoff/pending). The domain is kit cells from
+  their schematics. So signoff calls the rows of the whole circuit "met on the schematic".
 - Extraction is of capacitance only. The header's bus resistance is computed from the drawn geometry, and no
   inductance is extracted.
 - Mismatch runs 20 fixed seeds, at tt for VGND and M1's hand-off and at ss for the trip gap.
@@ -522,5 +568,5 @@ The following was not run, or runs only in part:
   parasitics in the wake bench, which runs the RTL through d_cosim.
 - The sweeps run on the model alone, with one transistor check (0 mA of neighbour current at tt).
 - ngspice's devices are silent in a transient, so no noise of the detectors or the bias is in any figure.
-- The model's fitted hysteresis (84 to 270 mV) is not the detectors' hysteresis (31 to 47 mV on the trip
+- The model's fitted hysteresis (84 to 146 mV in the CI run) is not the detectors' hysteresis (36 to 46 mV on the trip
   bench). It stands for the slower falling trip, which no wake uses.

@@ -176,21 +176,90 @@ that a later fix brought into the architecture (C4).
      - locked row wake_time at every corner, own rows sleep_in_step_* and reset_in_step_*, and the crossings in
        doc/crossings.rst.
 
+Review of the first release
+---------------------------
+
+The first release was read as netlists, the pending list and waveforms (the wake at tt and at the three corners
+of its CI run, the crossing runs, a 100-seed wake at tt and the model away from its fitted points). Every binding
+row held. These are the cases found against the second release's plan, and what covers each now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The pending row detectors:spec:trip_gap was written as a tool fault, but signoff holds an analog row to the
+       schematic while a listed block has no layout, as its help says.
+     - medium
+     - The bias is drawn, and the row left the pending list.
+     - signoff run signoff/detectors.toml ends in SIGNOFF PASS (CI run at d21790f).
+   * - R17
+     - VGND's 18.8 mV at tt came from three steps of the lane's current: the bias's start at det_en, M2's turn-on
+       and the boost window's close at 43.4 ns.
+     - medium
+     - The boost window, the kick and the boost are gone. M2's gate crosses its dead band by three charge-sharing
+       steps into reservoirs on VDDA and then follows the diode's sinks along a ramp line, which also retires
+       them. The bias's own start was not spread, because a slower tail enable took m2_settle at ss past 4 ns.
+       The lane's current still steps at M3's takeover, whose rise stays out of reach.
+     - wake figure lane_didt_ma_ns at every corner, vgnd_pp, and the stretch rows vgnd_pp_goal and
+       lane_didt_goal (CI run at d21790f).
+   * - R18
+     - m3_current_rise read M3's current until 20 ns past ready, where it times the domain's edges.
+     - low
+     - M3's rise is read from post_on until ready. The limit stays 3 ns.
+     - m3_current_rise, and the measure tests of the new window in tests/.
+   * - R19
+     - The MS_START tail ran 37 to 45 mV into triode at fs, 85 C, with no recorded attempt.
+     - medium
+     - Three attempts are recorded in doc/design_notes.rst. The 3/0.18 tail gives 16.5 mV more headroom, and the
+       rest stays in signoff/pending with its best figure.
+     - crossing runs at fs, 85 C in doc/crossings.rst, detector_headroom and its mismatch row (CI run at d21790f).
+   * - R20
+     - bias_settle, hysteresis_low, model agreement and the flow's setup slack held by a few percent.
+     - low
+     - Each revision was run against them before it was kept. Drawing the bias took bias_settle to 5.6 ns at ss.
+       The start pulse is now timed by a long nfet into a MIM and the REF1 source line runs at 15 uA
+       (doc/design_notes.rst).
+     - the CI run (CI run at d21790f).
+   * - R23
+     - M2's slow approach through a 25 uA diode has a pole of 1.2 to 1.9 ns, so a 3 ns ramp would end past the
+       4 ns of m2_settle.
+     - medium
+     - The diode is 125 uA (pole near 0.3 ns) and its sinks switch on along the ramp line and stay on until
+       nl_on falls. The mean VDDA current at tt is about 165 uA.
+     - m2_settle and m2_current_rise at every corner, bias_current (CI run at d21790f).
+   * - R24
+     - A threshold replica that is off in sleep cannot reach its level in time to stop a fast pull.
+     - medium
+     - A replica was built and read M2 on only 0.3 ns after the last step at ff, so it stopped no step and was
+       removed. The steps are sized to stay inside the dead band at ff, the narrowest, and the sink on nl_on
+       crosses the rest at ss.
+     - m2_settle at ss and ff, and M2's current edge at ff in the wake figures (CI run at d21790f).
+
 Runs that exist
 ---------------
 
 Every bench runs in CI at tt, ss and ff, with 20 mismatch seeds of the wake bench at tt and of the trip bench at
-ss. The header, cmp_hyst, ref_start and ref_end are drawn and simulated extracted (capacitance, with the header's
-bus resistance from its drawn geometry), and the drivers, bias and domain are schematics with junction areas and
-estimated wire loads. The drawn blocks also pass DRC and LVS in their own configurations (signoff/header.toml,
-signoff/detectors.toml). Each block's shortest bench was run at the crossings of the specification's ranges
-outside CI, and doc/crossings.rst keeps the result. The Verilog-A model and the sequencer's stock flow do not
-exist yet.
+ss. The header, seg_driver, cmp_hyst, ref_start and ref_end are drawn and simulated extracted in the whole
+circuit (capacitance, with the header's bus resistance from its drawn geometry). The bias is drawn too, and
+signoff/detectors.toml runs the trip bench with it extracted, but the whole circuit keeps it as its schematic.
+Drawn, its M2 gate group took m2_settle to 6.4 ns at ss; a faster group (commit 9c9f1e4) met m2_settle but missed
+five other rows in the whole circuit, so it was set back (doc/design_notes.rst, signoff/pending). The domain is kit cells from their
+schematics. Each block's shortest bench was run at the crossings of the specification's ranges outside CI, and
+doc/crossings.rst keeps the result. The Verilog-A model and the sequencer's stock flow run in CI.
 
 Open budgets
 ------------
 
-Two budgets of the plan are missed and stand as own rows in signoff/pending. M2's current rises in about 2 ns
-against 3 ns, because the kick that carries its gate across the dead band moves it by a share of VDDA while the
-dead band moves with the pfet threshold. M3's current rises in under 2 ns, because in a wake it only closes the
-last 15 to 25 mV that M2 leaves in deep triode. doc/design_notes.rst records the attempts at both.
+Two budgets of the plan are missed and stand as own rows in signoff/pending, each with its recorded attempts.
+M2's current rises in about 2.1 to 2.5 ns against 3 ns, because m2_settle leaves under 1 ns from det_en to M2's
+10% point, which at ss must hold the bias start, the dead-band steps and the end of the dead band. M3's current
+rises in under 2 ns, because in a wake it only closes the last 15 to 25 mV that M2 leaves in deep triode.
+
+The second release's plan also asks for the bias extracted in the whole circuit, and that stays open
+(bias_extracted_in_whole_circuit in signoff/pending). Rows at crossings outside the configuration's corners are
+open as well, each with its figure in signoff/pending and doc/crossings.rst.

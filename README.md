@@ -36,60 +36,75 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins, operating conditi
 margins and sources, the main curves, the layouts, the sequencer and the integration notes.
 
 Every figure below comes from one run of `.ci/run` (which calls `make test`, and so `signoff run` on each
-configuration) on a clean clone at commit 7192b9d on 2026-12-24, with an empty HOME. It took 33 min 42 s on 8
-cores. In that run the header, cmp_hyst, ref_start and ref_end are simulated extracted from their layouts, and the
-drivers, bias and domain as schematics with junction areas and estimated wire loads, which is why signoff calls the
-rows of the whole circuit "met on the schematic". Worst is the worst value over tt (1.80 V, 27 C), ss (1.62 V,
--40 C) and ff (1.98 V, 85 C) where the row applies.
+configuration) on a clean clone at commit d21790f on 2026-12-25, with an empty HOME. It took 48 min 0 s on 8
+cores, with `make crossings` running beside it on the same machine. In that run the header, the segment driver,
+cmp_hyst, ref_start and ref_end are simulated extracted from their layouts in the whole circuit. The bias is drawn
+and runs extracted in signoff/detectors.toml, but the whole circuit runs it as its schematic (see below), and the
+domain is kit cells from their schematics, which is why signoff calls the rows of the whole circuit "met on the
+schematic". Worst is the worst value over tt (1.80 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C) where the
+row applies.
 
 | Row | Limit | Worst | Where | Blocks | Status |
 |---|---|---|---|---|---|
-| domain wakes, VVDD within 5%, PRBS correct | 1 | 1 | every corner | header and detectors extracted | met |
-| VGND peak-to-peak during wake-up | at most 90 mV | 25.8 mV | ff | header and detectors extracted | met |
-| VGND peak-to-peak, 20 mismatch seeds | at most 90 mV | 21.2 mV | tt | header and detectors extracted | met |
-| VDDL peak-to-peak during wake-up | at most 150 mV | 30.9 mV | ff | header and detectors extracted | met |
-| wake edge to ready, VVDD within 5% | at most 60 ns | 46.6 ns | ss | header and detectors extracted | met |
-| VVDD dip during wake-up | at most 20 mV | 12.4 mV | ff | header and detectors extracted | met |
-| header drop at 10 mA | at most 36 mV | 28.0 mV | ss | header extracted, drawn bus resistance | met |
+| domain wakes, VVDD within 5%, PRBS correct | 1 | 1 | every corner | all drawn blocks extracted but the bias | met |
+| VGND peak-to-peak during wake-up | at most 90 mV | 21.4 mV | ff | all drawn blocks extracted but the bias | met |
+| VGND peak-to-peak, 20 mismatch seeds | at most 90 mV | 14.6 mV | tt | all drawn blocks extracted but the bias | met |
+| VDDL peak-to-peak during wake-up | at most 150 mV | 17.7 mV | ff | all drawn blocks extracted but the bias | met |
+| wake edge to ready, VVDD within 5% | at most 60 ns | 46.6 ns | ss | all drawn blocks extracted but the bias | met |
+| VVDD dip during wake-up | at most 20 mV | 12.9 mV | ff | all drawn blocks extracted but the bias | met |
+| header drop at 10 mA | at most 36 mV | 28.0 mV | ss | all drawn blocks extracted but the bias | met |
 | header drop, header alone (signoff/header.toml) | at most 36 mV | 28.0 mV | ss | extracted | SIGNOFF PASS |
-| sleep current from VDD | at most 3 uA | 0.81 uA | ff | header and detectors extracted | met |
-| detector, reference and bias current during wake-up (mean) | at most 200 uA | 118 uA | tt | header and detectors extracted | met |
-| MS_END above MS_START | at least 100 mV | 170.8 mV | ss | detectors extracted, bias schematic | met |
-| MS_END above MS_START, 20 mismatch seeds | at least 100 mV | 138.7 mV | ss | detectors extracted, bias schematic | met |
-| VGND peak-to-peak, stretch | at most 50 mV | 25.8 mV | ff | header and detectors extracted | met (stretch) |
-| model VGND peak-to-peak against the extracted transistors | at most 25% | 24.5% | ss | Verilog-A model, header and detectors extracted | met |
+| header drop, header held by the drawn segment driver (signoff/power_path.toml) | at most 36 mV | 28.0 mV | ss | extracted | SIGNOFF PASS |
+| sleep current from VDD | at most 3 uA | 0.83 uA | ff | all drawn blocks extracted but the bias | met |
+| detector, reference and bias current during wake-up (mean) | at most 200 uA | 175 uA | tt | all drawn blocks extracted but the bias | met |
+| MS_END above MS_START | at least 100 mV | 168.5 mV | ss | all drawn blocks extracted but the bias | met |
+| MS_END above MS_START, bias drawn (signoff/detectors.toml) | at least 100 mV | 166.8 mV | ss | detectors, references and bias extracted | SIGNOFF PASS |
+| MS_END above MS_START, 20 mismatch seeds | at least 100 mV | 136.2 mV | ss | all drawn blocks extracted but the bias | met |
+| VGND peak-to-peak, stretch | at most 50 mV | 21.4 mV | ff | all drawn blocks extracted but the bias | met (stretch) |
+| model VGND peak-to-peak against the extracted transistors | at most 25% | 21.1% | tt | Verilog-A model; transistors as in the rows above | met |
 | sequencer testbench failures | 0 | 0 | RTL | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | RTL | | met |
 | sequencer route violations (stock flow) | 0 | 0 | sky130hd | routed | met |
 | setup and hold slack at slow, 5% derate | at least 0 ns | 0.163 and 0.637 ns | ss, 1.60 V, -40 C | routed, with parasitics | met |
 | setup and hold slack at fast, 5% derate | at least 0 ns | 1.340 and 0.155 ns | ff, 1.95 V, -40 C | routed, with parasitics | met |
+| goal: VGND peak-to-peak | at most 15 mV | 21.4 mV | ff | all drawn blocks extracted but the bias | missed (goal) |
+| goal: lane current slope (lane_didt_ma_ns) | at most 0.5 mA/ns | 1.16 mA/ns | ff | all drawn blocks extracted but the bias | missed (goal) |
 
-The bias_current row holds the mean VDDA current from the wake edge to ready. The wake bench also prints its
-largest 5 ns mean (bias_peak_ua), which is 201 uA at ff for about 2 ns while the boost runs. Of the project's own
-rows, the M1 current at REF2 is 0.48 uA at worst (ss) and 6.7 uA over 20 seeds at tt against 50 uA, and M2
-settles in 3.44 ns at ss against 4 ns. The current rise of M2 (1.89 ns, ff) and of M3 (1.68 ns, ss) stays under the
-3 ns budget after three recorded attempts each, and both are listed in signoff/pending with their reasons. The
-model's agreement at ss has only 0.5 points of margin; doc/model.rst and doc/design_notes.rst say why. All four
-planted faults (M3 at minimum length, ref_end without its deep n-well, the REF2 sink with four fingers, the reset
-synchroniser cleared to its released level) were caught in that run. The drawn detectors with their references
-pass DRC, LVS and extraction in signoff/detectors.toml, and their trip_gap row stays open there as a 'tool:' row,
-because signoff fails every row while the bias, which that configuration keeps as a schematic, has no layout. The
-crossing runs (doc/crossings.rst) met every binding row and list what stays open at fs, 85 C.
+VGND reads 14.1, 15.4 and 21.4 mV at tt, ss and ff, and the lane's current slope (header and VDDA current
+smoothed over 0.5 ns) 0.85, 0.72 and 1.16 mA/ns, against the goals of 15 mV and 0.5 mA/ns, which gate nothing.
+The bias_current row holds the mean VDDA current from the wake edge to ready; its largest 5 ns mean
+(bias_peak_ua) is 217 uA at ff. Of the project's own rows, M2 settles in 3.74 ns at ss against 4 ns, every bias
+branch settles within 2.27 ns of det_en (ff) against 3 ns, the smaller hysteresis is 30.3 mV over 20 seeds at ss
+against 30 mV, and M1 carries at most 15.8 uA at REF2 (ss) and 41.5 uA over 20 seeds at tt against 50 uA. The
+current rise of M2 (2.15 ns, ss) and of M3 (1.67 ns, ss) stays under the 3 ns budget after four and three
+recorded attempts (doc/attempts/); both are listed as out of reach in signoff/pending with their reasons. All five
+planted faults (M3 at minimum length, the reset synchroniser cleared to its released level and the REF2 sink
+with four fingers in signoff/artrise.toml; ref_end without its deep n-well and a ramp-line sink finger of the
+bias drawn as a dummy in signoff/detectors.toml) were caught in that run. signoff/artrise.toml ends in SIGNOFF
+OPEN, with every open item in signoff/pending; the other three configurations end in SIGNOFF PASS.
+
+The bias is drawn (layout/bias.tcl) and passes DRC, LVS and the trip bench extracted, but drawn, its M2 gate group
+took m2_settle to 6.4 ns at ss in the whole circuit. A faster drawing (commit 9c9f1e4) met m2_settle but missed
+five other rows there, so the whole circuit keeps the bias's schematic; doc/design_notes.rst and the entry
+bias_extracted_in_whole_circuit in signoff/pending give the figures. The crossing runs (doc/crossings.rst, at
+d21790f) meet every binding row but those listed in signoff/pending: the MS_START tail's headroom and M1's hand-off
+at fs, 85 C, and the bias settling at ff and sf, -40 C, 1.62 V.
 
 ![VVDD, VGND and VDDL during a wake at typical](doc/wake_tt.png)
 
 The plot is what `make wake` draws from one extracted wake at tt (`signoff sim signoff/artrise.toml wake --corner tt`
-at 27 C with no interruption), from the record that `make wake-corners` wrote at commit 715a101, whose analog
-circuit is that of the run above. VGND and VDDL
-are shown about their means. The spike near 23 ns is M2 turning on behind the bias start pulse, and the steady
-ripple after the wake is the PRBS domain switching at 250 MHz. doc/wake_corners.png shows the same wake at tt, ss
-and ff with the segment currents.
+at 27 C with no interruption), from the record that `make wake-corners` wrote at commit 94a33a2, whose circuit
+differs from the CI run's only in the hysteresis copy of cmp_hyst (3.1 against 3.3 um), which no wake figure
+reads. VGND and VDDL are shown about their means. doc/wake_corners.png shows the same wake at tt, ss and ff with
+the segment currents.
 
-Beyond CI, `make compare` sets Artrise beside an abrupt header and a single slow-ramp header (doc/compare.rst):
-the abrupt header bounces VGND 25 to 48 times as much, and the single ramp, sized for the same worst wake time,
-holds VGND as low but dips VVDD by 28 to 35 mV against the 20 mV row. `make sweeps` runs the model over supply,
-temperature, neighbour current, package inductance and decoupling (doc/sweeps.rst); with 40 pF of decoupling the
-wake takes 62.4 ns, over the 60 ns row, which is written for the 20 pF domain.
+Beyond CI, `make compare` (at commit 94a33a2, the same circuit but for the hysteresis copy) sets Artrise beside
+an abrupt header and a single slow-ramp header (doc/compare.rst): the abrupt header bounces VGND 38 to 64 times as
+much, and the single ramp, sized for the same worst wake time, bounces VGND 1.2 to 2.0 times as much and dips
+VVDD by 28 to 35 mV against the 20 mV row. `make sweeps` runs the model over supply, temperature, neighbour
+current, package inductance and decoupling (doc/sweeps.rst); its last run is of the first release (commit
+a338fcb), before the M2 turn-on changed, and was not run again. There, with 40 pF of decoupling, the wake took
+62.4 ns, over the 60 ns row, which is written for the 20 pF domain.
 
 ## Layout
 
@@ -98,17 +113,23 @@ Each drawn block is one Magic script in layout/ that places the kit's device gen
 | Block | Area | Matching and wells |
 |---|---|---|
 | header | 2162 um2 | M3 as five 25-finger arrays under interleaved VDDL and VVDD combs (metal2 to metal4), M2's 60 fingers with their gate bus, M1, guard rings on VDDL; the script prints the bus resistance (0.404 ohm a side at the high-resistance corner, down to the diffusion contacts) that the core netlist carries |
-| cmp_hyst | 271 um2 | input pair as a common centroid (inn, inp, inp, inn) with dummies at both ends; load, its copy and the hysteresis copy side by side with end dummies; every well tapped |
+| cmp_hyst | 276 um2 | input pair as a common centroid (inn, inp, inp, inn) with dummies at both ends; load, its copy and the hysteresis copy side by side with end dummies; every well tapped |
 | ref_end | 254 um2 | the lvt diode in its own p-well, tied to its source, inside a deep n-well on VDDA |
 | ref_start | 24 um2 | the pfet diode in a tapped n-well |
+| seg_driver | 705 um2 | one pfet row over one nfet row with a routing channel between; the M3 gate drive (four-finger xd7 and xd5) at the edge that faces M3's gate bus; substrate and n-well taps along both rails |
+| bias | 4338 um2 | the mirror row's unit fingers (iref diode, tails, reference sinks, the M2 diode's sink groups, the ramp line's and step timing's starve devices) interdigitated and mirrored about the MS_START tail, with a dummy at each end; M2's gate diode, five 2/0.25 fingers, at the edge that faces the header; start-pulse and step reservoirs as MIMs; every well tapped |
 
-![header](doc/header.png) ![cmp_hyst](doc/cmp_hyst.png) ![ref_end](doc/ref_end.png) ![ref_start](doc/ref_start.png)
+Areas are those that signoff prints for the drawn cells (signoff/power_path.toml and signoff/detectors.toml in
+the CI run above).
+
+![header](doc/header.png) ![seg_driver](doc/seg_driver.png) ![cmp_hyst](doc/cmp_hyst.png) ![ref_end](doc/ref_end.png)
+![ref_start](doc/ref_start.png) ![bias](doc/bias.png)
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | the whole lane (benches/lane.spice): board supply and ground behind the package model, the 10 mA neighbour, iref from its own supply, clk, rst_n and wake through 50 ohm with 100 ps edges, the sequencer RTL in Icarus through d_cosim, every analog block as transistors and the PRBS domain; it starts asleep with VVDD at 0 V, wakes at 20 ns and runs 280 ns | woke, vgnd_pp_mv, vddl_pp_mv, wake_ns, vvdd_dip_mv, bias_ua, bias_peak_ua, hdr_didt_ma_ns, timeout, segment current rise and fall times, m2_settle_ns, vvdd_at_m1_off_mv, i1_at_ref2_ua |
+| wake | the whole lane (benches/lane.spice): board supply and ground behind the package model, the 10 mA neighbour, iref from its own supply, clk, rst_n and wake through 50 ohm with 100 ps edges, the sequencer RTL in Icarus through d_cosim, every analog block as transistors and the PRBS domain; it starts asleep with VVDD at 0 V, wakes at 20 ns and runs 280 ns | woke, vgnd_pp_mv, vddl_pp_mv, wake_ns, vvdd_dip_mv, bias_ua, bias_peak_ua, hdr_didt_ma_ns, lane_didt_ma_ns, timeout, segment current rise and fall times, m2_settle_ns, vvdd_at_m1_off_mv, i1_at_ref2_ua |
 | drop | ACTIVE control levels held for 2 us through the sequencer's output buffers, 10 mA beside the domain | drop_mv, g3_drift_mv |
 | sleep | SLEEP control levels through the same buffers, VVDD pulled to VGND through 1 kohm, current averaged over the last 200 ns of a 1 us transient | sleep_ua, sleep_vdda_ua |
 | trip | the sense block (bias, references, both detectors) with VVDD swept by a 1 V/us triangle, then a 0.1 V/ns ramp; headroom is read from copies of the pair and loads on the labelled node voltages, because extraction renames the devices | ms_start_mv, ms_end_mv, trip_gap_mv, hysteresis_mv, headroom_mv, bias_settle_ns, delay_start_ns, delay_end_ns |
@@ -120,8 +141,8 @@ Each drawn block is one Magic script in layout/ that places the kit's device gen
 
 The wake bench also runs the mode changes as own rows: wake dropped for 12 ns at 30, 52, 56 and 60 ns, rst_n asserted
 for 8 ns at the same times, and wakes that find VVDD at 0.8 V and 1.5 V. It prints which step each interruption
-hit (interrupted_step). In the run above, 30 ns hit PRE_BOOST, 52 ns NOISE_LIMIT, and 56 and 60 ns POST_BOOST at
-every corner. The drop and sleep benches drive the sequencer's output levels from sources rather than
+hit (interrupted_step). In the run above, 30 ns hit PRE_BOOST at every corner; at tt and ff 52 ns hit NOISE_LIMIT
+and 56 and 60 ns POST_BOOST, and at ss 52 ns hit PRE_BOOST, 56 ns NOISE_LIMIT and 60 ns POST_BOOST. The drop and sleep benches drive the sequencer's output levels from sources rather than
 running the sequencer, because in those states it holds them static. The iref source sits on its own supply, so its
 10 uA is not part of the sleep current.
 
@@ -142,7 +163,7 @@ make test          # the test command of CI: build, pytest, signoff run on every
 Outside CI, `make va` compiles the Verilog-A model into build/va/ (OpenVAF; `make all` does it too),
 `make sweeps` runs the model's long records (doc/sweeps.rst), `make compare` runs Artrise against an abrupt and a
 single-ramp header (doc/compare.rst), `make wake-corners` plots a wake at tt, ss and ff, and `make flow` runs the
-sequencer through the stock flow into build/flow/. `make layout` draws the four blocks into build/layout/ (Magic), `make png` makes the layout
+sequencer through the stock flow into build/flow/. `make layout` draws the six blocks into build/layout/ (Magic), `make png` makes the layout
 pictures in doc/ (KLayout's Python module, `$PYTHON_EXE`), and `make crossings` runs each block's shortest bench at
 the crossings of the specification's ranges and writes doc/crossings.rst.
 
@@ -154,7 +175,7 @@ corner runs with `signoff sim signoff/artrise.toml BENCH --corner tt`.
 | Path | Contents |
 |---|---|
 | netlists/ | one hand-written SPICE subcircuit a block: header, seg_driver, cmp_hyst, ref_start, ref_end, bias, domain, the sense block and the core that wire them |
-| layout/ | one Magic script a drawn block: header, cmp_hyst, ref_start, ref_end |
+| layout/ | one Magic script a drawn block: header, seg_driver, cmp_hyst, ref_start, ref_end, bias |
 | scripts/ | the crossing runs, the comparison with simpler headers, the wake plots and the layout pictures |
 | rtl/ | the sequencer (artrise_fsm.sv) and its d_cosim wrapper |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and the script of the flow bench |
@@ -164,5 +185,5 @@ corner runs with `signoff sim signoff/artrise.toml BENCH --corner tt`.
 | benches/ | ngspice decks: wake, drop, header_drop, sleep, trip, enable, the lane netlist that wake shares and the header copy that reads its segment currents |
 | measure/ | Python figures of the wake bench (dip, peak-to-peak, wake time, PRBS check) and the plot |
 | tests/ | pytest cases of measure/, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configurations (whole circuit, drawn header, drawn detectors), the locked limits and the pending list |
+| signoff/ | the configurations (whole circuit, drawn header, drawn header and segment driver, drawn detectors and bias), the locked limits and the pending list |
 | doc/ | the datasheet, design review, design notes, crossings, model, sweeps, comparison and flow records, plots and layout pictures |
