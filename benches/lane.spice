@@ -2,7 +2,7 @@
 .include $ROOT/netlists/artrise_sense.spice
 .include $ROOT/netlists/artrise_core.spice
 
-.param t_sleep=1 t_reset=1 vvdd_start=0
+.param t_sleep=1 t_reset=1 vvdd_start=0 sleep_for=12e-9
 * the earlier interrupt time as a node voltage, which the control section can read
 vint t_interrupt 0 {min(t_sleep, t_reset)}
 
@@ -13,12 +13,12 @@ rnb vddl vgnd {vdd/10m}
 
 * bench clock, reset and wake through 50 ohm with 100 ps edges
 * wake is launched on the falling clock edge at 20 ns
-* t_sleep drops wake for 12 ns and t_reset asserts rst_n for 8 ns; both default past the run
+* t_sleep drops wake for sleep_for (12 ns) and t_reset asserts rst_n for 8 ns; both default past the run
 vclk clks 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 6n 0 6.1n {vdd} {t_reset-50e-12} {vdd} {t_reset+50e-12} 0 {t_reset+8e-9-50e-12} 0 {t_reset+8e-9+50e-12} {vdd})
 rrst rsts rst_n 50
-vwk wks 0 pwl(0 0 19.95n 0 20.05n {vdd} {t_sleep-50e-12} {vdd} {t_sleep+50e-12} 0 {t_sleep+12e-9-50e-12} 0 {t_sleep+12e-9+50e-12} {vdd})
+vwk wks 0 pwl(0 0 19.95n 0 20.05n {vdd} {t_sleep-50e-12} {vdd} {t_sleep+50e-12} 0 {t_sleep+sleep_for-50e-12} 0 {t_sleep+sleep_for+50e-12} {vdd})
 rwk wks wake 50
 
 * sequencer

@@ -12,6 +12,10 @@ er2 rep_g2 0 xcore.vbp_nl 0 1
 er3 rep_g3 0 xcore.g3 0 1
 xrep rep_vddl rep_vvdd rep_g1 rep_g2 rep_g3 header_replica
 
+* run length, longer for a second wake after a sleep from ACTIVE
+.param t_stop=280e-9
+.csparam t_stop={t_stop}
+
 .control
 set num_threads=1
 save wake clk ready det_en nl_on arm post_on ms_start ms_end xcore.xsense.ref2 vvdd vgnd vddl prbs timeout t_interrupt vda#branch
@@ -20,7 +24,7 @@ save @m.xrep.xm3a.msky130_fd_pr__pfet_01v8[id] @m.xrep.xm3b.msky130_fd_pr__pfet_
 save @m.xrep.xm3c.msky130_fd_pr__pfet_01v8[id] @m.xrep.xm3d.msky130_fd_pr__pfet_01v8[id]
 save @m.xrep.xm3e.msky130_fd_pr__pfet_01v8[id]
 save @r.xcore.rbd[i]
-tran 20p 280n 0 50p
+tran 20p $&t_stop 0 50p
 
 let ref2 = v(xcore.xsense.ref2)
 let i_vdda = vda#branch
@@ -33,7 +37,8 @@ set wr_vecnames
 wrdata wake.dat wake clk ready det_en post_on ms_start ms_end ref2 vvdd vgnd vddl prbs i_vdda i_m1 i_m2 i_m3 i_hdr
 
 * the timeout flag at the end of the run
-meas tran timeout_v find timeout at=279n
+let t_last = t_stop - 1n
+meas tran timeout_v find timeout at=$&t_last
 if timeout_v > 0.5
   echo "timeout = 1"
 else
@@ -42,7 +47,7 @@ end
 
 * the step that a sleep or reset interrupted: 1 PRE_BOOST, 2 NOISE_LIMIT, 3 POST_BOOST, 4 ACTIVE
 meas tran interrupt_at find v(t_interrupt) at=1n
-if interrupt_at < 279e-9
+if interrupt_at < t_last
   meas tran nl_at find nl_on at=$&interrupt_at
   meas tran arm_at find arm at=$&interrupt_at
   meas tran post_at find post_on at=$&interrupt_at

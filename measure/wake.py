@@ -12,6 +12,7 @@ from measure.prbs import check_domain
 from measure.waveform import (
     WaveformError,
     clip,
+    crossings,
     dip,
     fall_end,
     fall_time,
@@ -37,9 +38,11 @@ SLOPE_WINDOW = 0.5e-9
 BIAS_WINDOW = 5e-9
 
 
-def wake_time(t, wake, ready, rail, vdd):
-    """From the wake edge to the later of ready rising and rail settling at 95% of vdd, or None."""
-    start = first_crossing(t, wake, vdd / 2, "rising")
+def wake_time(t, wake, ready, rail, vdd, start=None):
+    """From the wake edge (the first unless start is given) to the later of ready rising and rail
+    settling at 95% of vdd, or None."""
+    if start is None:
+        start = first_crossing(t, wake, vdd / 2, "rising")
     if start is None:
         return None
     ready_time = first_crossing(t, ready, vdd / 2, "rising", after=start)
@@ -61,6 +64,34 @@ def reach_time(t, y, start, level):
     return first_crossing(t, y, level, "rising", after=start)
 
 
+def wake_window(table, rail, vdd, start, notes):
+    """Ready after start, the end of the window 20 ns later, and whether the domain woke there."""
+    t = table.time
+    ready_time = first_crossing(t, table["ready"], vdd / 2, "rising", after=start)
+    if ready_time is None:
+        notes.append("ready never rises, so the window runs to the end of the record")
+        return None, float(t[-1]), 0
+    stop = min(ready_time + AFTER_READY, float(t[-1]))
+    if not rail_held(t, rail, ready_time, vdd):
+        notes.append("VVDD - VGND leaves 5% of VDD after ready")
+        return ready_time, stop, 0
+    passed, bits = check_domain(t, table["clk"], table["prbs"], ready_time, vdd)
+    if not passed:
+        notes.append(f"PRBS check fails on {bits.size} sampled bits")
+        return ready_time, stop, 0
+    return ready_time, stop, 1
+
+
+def rail_figures(table, rail, start, stop):
+    """VGND and VDDL peak-to-peak and the VVDD dip inside the window."""
+    t = table.time
+    return {
+        "vgnd_pp_mv": 1e3 * peak_to_peak(t, table["vgnd"], start, stop),
+        "vddl_pp_mv": 1e3 * peak_to_peak(t, table["vddl"], start, stop),
+        "vvdd_dip_mv": 1e3 * dip(t, rail, start, stop),
+    }
+
+
 def measure(table, vdd):
     """Returns the figures in print order and notes on what could not be measured."""
     table.require(COLUMNS)
@@ -71,39 +102,34 @@ def measure(table, vdd):
     notes = []
 
     # window
-    wake_edge = first_crossing(t, table["wake"], half, "rising")
+    wake_edges = crossings(t, table["wake"], half, "rising")
+    wake_edge = float(wake_edges[0]) if wake_edges.size else None
     if wake_edge is None:
         notes.append("wake never rises, so the window is the whole record")
     start = float(t[0]) if wake_edge is None else wake_edge
-    ready_time = first_crossing(t, table["ready"], half, "rising", after=start)
-    if ready_time is None:
-        notes.append("ready never rises, so the window runs to the end of the record")
-        stop = float(t[-1])
-    else:
-        stop = min(ready_time + AFTER_READY, float(t[-1]))
-
-    # woke
-    woke = ready_time is not None
-    if woke and not rail_held(t, rail, ready_time, vdd):
-        notes.append("VVDD - VGND leaves 5% of VDD after ready")
-        woke = False
-    if woke:
-        passed, bits = check_domain(t, table["clk"], table["prbs"], ready_time, vdd)
-        if not passed:
-            notes.append(f"PRBS check fails on {bits.size} sampled bits")
-            woke = False
-    figures["woke"] = int(woke)
-
-    # rail bounce
-    figures["vgnd_pp_mv"] = 1e3 * peak_to_peak(t, table["vgnd"], start, stop)
-    figures["vddl_pp_mv"] = 1e3 * peak_to_peak(t, table["vddl"], start, stop)
-    figures["vvdd_dip_mv"] = 1e3 * dip(t, rail, start, stop)
-
-    # wake time and bias
+    ready_time, stop, woke = wake_window(table, rail, vdd, start, notes)
+    figures["woke"] = woke
+    figures.update(rail_figures(table, rail, start, stop))
     if wake_edge is not None:
         elapsed = wake_time(t, table["wake"], table["ready"], rail, vdd)
         if elapsed is not None:
             figures["wake_ns"] = 1e9 * elapsed
+
+    # the last of several wakes, from its own edge to 20 ns after its own ready
+    if wake_edges.size > 1:
+        last_edge = float(wake_edges[-1])
+        last_notes = []
+        _, last_stop, figures["last_woke"] = wake_window(table, rail, vdd, last_edge, last_notes)
+        notes.extend(f"last wake: {note}" for note in last_notes)
+        figures.update(
+            (f"last_{name}", value)
+            for name, value in rail_figures(table, rail, last_edge, last_stop).items())
+        elapsed = wake_time(t, table["wake"], table["ready"], rail, vdd, start=last_edge)
+        if elapsed is not None:
+            figures["last_wake_ns"] = 1e9 * elapsed
+
+    # bias
+    if wake_edge is not None:
         bias_stop = float(t[-1]) if ready_time is None else ready_time
         if bias_stop > start:
             figures["bias_ua"] = 1e6 * mean(t, table["i_vdda"], start, bias_stop)

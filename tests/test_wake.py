@@ -341,6 +341,84 @@ def test_rail_is_judged_against_the_given_supply():
     assert figures["wake_ns"] == pytest.approx(38.0, abs=0.01)
 
 
+# a second wake after a sleep from ACTIVE
+
+def two_wakes(first_dip_mv=0.0, second_dip_mv=0.0, asleep_dip_mv=0.0, second_ready_at=178.0):
+    """Wake at 20 ns, ready at 58 ns, sleep from 100 to 150 ns, ready again at second_ready_at.
+
+    The rail is full from 50 ns on and dips by the given depths at 55 ns (first wake), 120 ns
+    (asleep) and 170 ns (second wake). VDDL rings 200 mV pp from 150 to 160 ns.
+    """
+    columns = synthetic_wake(end=400.0)
+    t = columns["time"]
+    columns["wake"] = ramp(t, [0, 19.95, 20.05, 99.95, 100.05, 149.95, 150.05, 400],
+                           [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+    ready = [0, 57.95, 58.05, 101.95, 102.05]
+    levels = [0, 0, VDD, VDD, 0]
+    if second_ready_at is not None:
+        ready += [second_ready_at - 0.05, second_ready_at + 0.05]
+        levels += [0, VDD]
+    columns["ready"] = ramp(t, ready + [400], levels + [levels[-1]])
+
+    rail = ramp(t, [0, 22, 50, 400], [0, 0, VDD, VDD])
+    for at, depth in ((55.0, first_dip_mv), (120.0, asleep_dip_mv), (170.0, second_dip_mv)):
+        rail -= ramp(t, [0, at - 0.5, at, at + 0.5, 400], [0, 0, 1e-3 * depth, 0, 0])
+    columns["vvdd"] = rail + columns["vgnd"]
+
+    # the domain runs from each ready and is held in reset while asleep
+    prbs = np.zeros_like(t)
+    stream = prbs7_sequence()
+    for ready_at, stop in ((58.0, 102.0), (second_ready_at, 400.0)):
+        if ready_at is None:
+            continue
+        first = np.ceil(ready_at * NS / PERIOD) * PERIOD
+        index = np.floor((t - first - 0.3 * NS) / PERIOD).astype(int)
+        valid = (index >= 0) & (t < stop * NS)
+        prbs[valid] = VDD * stream[index[valid] % stream.size]
+    columns["prbs"] = prbs
+    return columns
+
+
+def test_dip_of_the_second_wake_is_caught():
+    figures = figures_of(two_wakes(second_dip_mv=25.0))
+    assert figures["last_vvdd_dip_mv"] == pytest.approx(25.0, abs=0.05)
+    assert figures["vvdd_dip_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_dip_of_the_first_wake_is_not_counted_in_the_second():
+    figures = figures_of(two_wakes(first_dip_mv=25.0))
+    assert figures["last_vvdd_dip_mv"] == pytest.approx(0.0, abs=0.05)
+    assert figures["vvdd_dip_mv"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_fall_while_asleep_is_in_neither_wake():
+    figures = figures_of(two_wakes(asleep_dip_mv=25.0, second_dip_mv=8.0))
+    assert figures["last_vvdd_dip_mv"] == pytest.approx(8.0, abs=0.05)
+    assert figures["vvdd_dip_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_second_wake_window_and_time():
+    figures = figures_of(two_wakes())
+    assert figures["last_woke"] == 1
+    assert figures["last_wake_ns"] == pytest.approx(28.0, abs=0.01)
+    assert figures["wake_ns"] == pytest.approx(38.0, abs=0.01)
+    # VDDL's 200 mV ring at 150 to 160 ns falls in the second window only
+    assert figures["last_vddl_pp_mv"] == pytest.approx(200.0, rel=0.01)
+    assert figures["vddl_pp_mv"] == pytest.approx(60.0, rel=0.01)
+    assert figures["last_vgnd_pp_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_second_wake_without_ready_does_not_wake():
+    figures = figures_of(two_wakes(second_ready_at=None))
+    assert figures["last_woke"] == 0
+    assert "last_wake_ns" not in figures
+
+
+def test_one_wake_prints_no_second_wake():
+    figures = figures_of(synthetic_wake())
+    assert not [name for name in figures if name.startswith("last_")]
+
+
 # command line
 
 def run_wake(*arguments, environment=None):
