@@ -287,8 +287,8 @@ pmos xi1 18 0.84 $short
 nmos xi2 18 0.42 $short
 pmos xi3 19 2 $short
 nmos xi4 19 1 $short
-pmos xd8 20 4 {l 1 nf 3 guard 0}
-nmos xd6 20 3 {l 1 nf 1 guard 0}
+pmos xd8 20 4 {l 1 nf 1 guard 0}
+nmos xd6 20 2 {l 1 nf 1 guard 0}
 pmos xd7 21 5 {l 0.18 nf 4 guard 0}
 nmos xd5 21 2.5 {l 0.18 nf 4 guard 0}
 
@@ -384,9 +384,8 @@ set p_g3 [list [expr {$y_p + 2.4}] [expr {$y_p + 4.6}]]
 set n_dn3 [list [expr {$y_n - 2.4}] [expr {$y_n - 1.5}]]
 set n_g3 [list [expr {$y_n - 1.2}] [expr {$y_n - 0.1}]]
 rail xd8 0 $top
-rail xd8 2 $top
 rail xd6 1 $bottom
-foreach {name k} {xd8 1 xd8 3 xd7 1 xd7 3} {column_via [strip_x $name $k] {*}$p_dp3}
+foreach {name k} {xd8 1 xd7 1 xd7 3} {column_via [strip_x $name $k] {*}$p_dp3}
 foreach {name k} {xd6 0 xd5 1 xd5 3} {column_via [strip_x $name $k] {*}$n_dn3}
 foreach k {0 2 4} {
   column_via [strip_x xd7 $k] {*}$p_g3

@@ -63,14 +63,17 @@ xd10 dk1 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=
 xc1 VDDL g1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=5 l=3.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * M3 gate drive
-* about 5 pF of gate at 2500 um; the limiters take it to 0.15 V in about 15 ns at ss,
-* slow enough that M2 replaces the charge M3's overlap capacitance takes from VVDD
+* About 5 pF of gate at 2500 um. Before M3 conducts, every step of its gate couples charge through
+* M3's overlap into VVDD, which only M2 holds then, so both limiters are slow: 2/1 takes the gate to
+* 0.15 V in about 20 ns at ss, and the dip that the pull-down makes on a VVDD that is already up
+* follows its current. 4/1 lifts the gate over some 60 ns at tt, and the sequencer keeps M2 on for
+* ten cycles of it, so the charge returns to VDDL and M3's reverse current stays small.
 xi1 post_b post_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2 post_b post_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xi3 post_c post_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi4 post_c post_b VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd5 g3 post_c dn3 VGND sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xd6 dn3 VDDL VGND VGND sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd6 dn3 VDDL VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd7 g3 post_c dp3 VDDL sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd8 dp3 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xd8 dp3 VGND VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

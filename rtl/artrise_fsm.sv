@@ -3,8 +3,10 @@
 // Wake sequencer of the power-gating header. A wake walks the lane through
 // PRE_BOOST, NOISE_LIMIT and POST_BOOST into ACTIVE, each step ending on its
 // synchronised detector or on a cycle count that also raises timeout. Every
-// output is a flop loaded from the decode of the next state, and a sleep keeps
-// det_en for two more cycles so that the segments ramp off on a live bias.
+// output is a flop, and a sleep keeps det_en for two more cycles so that the
+// segments ramp off on a live bias. A sleep from POST_BOOST or ACTIVE first
+// keeps M2 on for ten cycles while M3's gate rises, so that the charge M3's
+// gate couples into VVDD returns to VDDL.
 // The count is one-hot, because a binary count's compare and borrow chain
 // left no room for the next-state decode at 250 MHz at the slow corner.
 
@@ -24,9 +26,10 @@ module artrise_fsm (
 
     // Step lengths in cycles, counted from entry
     localparam int SLEEP_TAIL_CYCLES  = 2;
+    localparam int M2_HOLD_CYCLES     = 10;
     localparam int PRE_BOOST_CYCLES   = 10;
     localparam int NOISE_LIMIT_CYCLES = 12;
-    localparam int POST_BOOST_CYCLES  = 2;
+    localparam int POST_BOOST_CYCLES  = 3;
     localparam int LONGEST_STEP       = 12;
 
     // One-hot count, bit n set while n cycles remain
@@ -34,6 +37,7 @@ module artrise_fsm (
 
     localparam count_t COUNT_DONE        = count_t'(1);
     localparam count_t SLEEP_TAIL_COUNT  = count_t'(1) << SLEEP_TAIL_CYCLES;
+    localparam count_t HELD_TAIL_COUNT   = count_t'(1) << (M2_HOLD_CYCLES + SLEEP_TAIL_CYCLES);
     localparam count_t PRE_BOOST_COUNT   = count_t'(1) << PRE_BOOST_CYCLES;
     localparam count_t NOISE_LIMIT_COUNT = count_t'(1) << NOISE_LIMIT_CYCLES;
     localparam count_t POST_BOOST_COUNT  = count_t'(1) << POST_BOOST_CYCLES;
@@ -88,9 +92,10 @@ module artrise_fsm (
 
         case (state)
             SLEEP: begin
-                // The tail ignores wake until it has run out, so det_en stays
-                // high straight into PRE_BOOST when wake is already back.
-                if ((remaining[0] || remaining[1]) && wake) begin
+                // A wake is taken in every cycle of the tail but the one in
+                // which M2 starts to park, so det_en stays high straight into
+                // PRE_BOOST when wake is already back.
+                if (wake && !remaining[SLEEP_TAIL_CYCLES]) begin
                     state_next     = PRE_BOOST;
                     remaining_next = PRE_BOOST_COUNT;
                     timeout_next   = 1'b0;
@@ -124,7 +129,7 @@ module artrise_fsm (
             POST_BOOST: begin
                 if (!wake) begin
                     state_next     = SLEEP;
-                    remaining_next = SLEEP_TAIL_COUNT;
+                    remaining_next = HELD_TAIL_COUNT;
                 end else if (remaining[1]) begin
                     state_next     = ACTIVE;
                     remaining_next = COUNT_DONE;
@@ -134,13 +139,45 @@ module artrise_fsm (
             ACTIVE: begin
                 if (!wake) begin
                     state_next     = SLEEP;
-                    remaining_next = SLEEP_TAIL_COUNT;
+                    remaining_next = HELD_TAIL_COUNT;
                 end
             end
 
             default: begin
                 state_next     = SLEEP;
                 remaining_next = COUNT_DONE;
+            end
+        endcase
+    end
+
+    // det_en and nl_on of the next cycle, decoded from the present state
+    // because through the next-state decode det_en missed setup at the slow
+    // corner; the other outputs follow the next state
+    logic det_en_next;
+    logic nl_on_next;
+
+    always_comb begin
+        case (state)
+            SLEEP: begin
+                det_en_next = (wake && !remaining[SLEEP_TAIL_CYCLES]) || !(remaining[0] || remaining[1]);
+                nl_on_next  = (wake && !remaining[SLEEP_TAIL_CYCLES])
+                           || |remaining[LONGEST_STEP:SLEEP_TAIL_CYCLES + 2];
+            end
+            PRE_BOOST, NOISE_LIMIT: begin
+                det_en_next = 1'b1;
+                nl_on_next  = wake;
+            end
+            POST_BOOST: begin
+                det_en_next = !(wake && remaining[1]);
+                nl_on_next  = !(wake && remaining[1]);
+            end
+            ACTIVE: begin
+                det_en_next = !wake;
+                nl_on_next  = !wake;
+            end
+            default: begin
+                det_en_next = 1'b0;
+                nl_on_next  = 1'b0;
             end
         endcase
     end
@@ -161,13 +198,8 @@ module artrise_fsm (
             remaining <= remaining_next;
             timeout   <= timeout_next;
 
-            det_en  <= (state_next == SLEEP && !remaining_next[0])
-                    || state_next == PRE_BOOST
-                    || state_next == NOISE_LIMIT
-                    || state_next == POST_BOOST;
-            nl_on   <= state_next == PRE_BOOST
-                    || state_next == NOISE_LIMIT
-                    || state_next == POST_BOOST;
+            det_en  <= det_en_next;
+            nl_on   <= nl_on_next;
             arm     <= state_next == PRE_BOOST && !remaining_next[PRE_BOOST_CYCLES];
             post_on <= state_next == POST_BOOST || state_next == ACTIVE;
             ready   <= state_next == ACTIVE;

@@ -26,12 +26,19 @@ CROSSINGS = [
     ("ff_passives_high", "ff", 1.98, 85, "high"),
 ]
 
-# shortest bench of each block; the wake runs once, as a plain wake with no interruption
+# shortest bench of each block, by section: the signoff bench, the block, its fixed parameters and the rows
+# shown (None: those that hold without `at` values). The wake runs as a plain wake with no interruption, and
+# once more as a wake after a 3- and a 12-cycle sleep from ACTIVE, which finds VVDD charged.
+PLAIN = ["--at", "t_sleep=1", "--at", "t_reset=1", "--at", "vvdd_start=0"]
 BENCHES = {
-    "drop": ("header", []),
-    "trip": ("detectors, references and bias", []),
-    "sleep": ("sleep path", []),
-    "wake": ("drivers and domain", ["--at", "t_sleep=1", "--at", "t_reset=1", "--at", "vvdd_start=0"]),
+    "drop": ("drop", "header", [], None),
+    "trip": ("trip", "detectors, references and bias", [], None),
+    "sleep": ("sleep", "sleep path", [], None),
+    "wake": ("wake", "drivers and domain", PLAIN, None),
+    "rewake": ("wake", "wake after a sleep from ACTIVE",
+               ["--at", "t_sleep=108e-9", "--at", "sleep_for=12e-9,48e-9", "--at", "t_stop=340e-9",
+                "--at", "t_reset=1", "--at", "vvdd_start=0"],
+               ["rewake_dip", "rewake_vgnd", "rewake_vddl", "rewake_time", "rewake_woke"]),
 }
 
 
@@ -61,10 +68,11 @@ def specs():
 
 def run(config, bench, corner):
     out = BUILD / bench / corner
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
-               "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))] + BENCHES[bench][1]
+    signoff_bench, _, parameters, _ = BENCHES[bench]
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), signoff_bench, "--corner", corner,
+               "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))] + parameters
     # rows that a configuration corner reaches with `at` would otherwise add runs at other temperatures
-    if bench == "wake":
+    if signoff_bench == "wake":
         temp = next(crossing[3] for crossing in CROSSINGS if crossing[0] == corner)
         command += ["--at", f"temp={temp}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -110,8 +118,9 @@ def write_rst(results, by_about, with_at, path):
         "Each block's shortest bench was run once, with the drawn blocks extracted as in CI, at the",
         f"crossings of the specification's ranges, outside CI, by ``make crossings`` at {run_of()}.",
         "Every row of the bench is shown against its limit at the crossing, including rows that the",
-        "specification states at one corner only. The wake ran once, as a plain wake from VVDD at 0 V, so the",
-        "rows defined on interrupted or part-charged wakes are not shown here. Status is signoff's verdict",
+        "specification states at one corner only. The wake ran as a plain wake from VVDD at 0 V, and as a wake",
+        "after a 3- and a 12-cycle sleep from ACTIVE (rewake, the rows of that wake only); the rows defined on",
+        "interrupted or part-charged wakes are not shown here. Status is signoff's verdict",
         "for the row at that crossing. It reads 'on the schematic' because the bias runs as its schematic",
         "in the whole circuit, and the domain and the pin buffers are kit cells taken from theirs.",
         "",
@@ -123,7 +132,7 @@ def write_rst(results, by_about, with_at, path):
     for name, process, vdd, temp, passives in CROSSINGS:
         text += [f"   * - {name}", f"     - {process}", f"     - {vdd}", f"     - {temp}", f"     - {passives or 'typical'}"]
     text.append("")
-    for bench, (block, _) in BENCHES.items():
+    for bench, (_, block, _, shown) in BENCHES.items():
         title = f"{bench} ({block})"
         text += [title, "-" * len(title), "",
                  ".. list-table::", "   :header-rows: 1", "",
@@ -139,7 +148,9 @@ def write_rst(results, by_about, with_at, path):
                 continue
             for row in read_table(table):
                 names = by_about.get(row["about"], [row["about"]])
-                if all(n in with_at for n in names):
+                if shown is None and all(n in with_at for n in names):
+                    continue
+                if shown is not None and not set(names) & set(shown):
                     continue
                 if not row["status"].startswith("met"):
                     failures += 1

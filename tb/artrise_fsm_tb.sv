@@ -8,6 +8,7 @@ module artrise_fsm_tb;
     // Output patterns {det_en, nl_on, arm, post_on, ready, timeout}
     localparam logic [5:0] IDLE      = 6'b000000;
     localparam logic [5:0] TAIL      = 6'b100000;
+    localparam logic [5:0] HELD      = 6'b110000;
     localparam logic [5:0] SETTLE    = 6'b110000;
     localparam logic [5:0] ARMED     = 6'b111000;
     localparam logic [5:0] LIMITING  = 6'b110000;
@@ -18,8 +19,10 @@ module artrise_fsm_tb;
     // Step lengths in cycles
     localparam int PRE_BOOST_CYCLES   = 10;
     localparam int NOISE_LIMIT_CYCLES = 12;
-    localparam int POST_BOOST_CYCLES  = 2;
+    localparam int POST_BOOST_CYCLES  = 3;
     localparam int SLEEP_TAIL_CYCLES  = 2;
+    localparam int M2_HOLD_CYCLES     = 10;
+    localparam int HELD_TAIL_CYCLES   = M2_HOLD_CYCLES + SLEEP_TAIL_CYCLES;
     localparam int SYNC_EDGES         = 3;
     localparam int TRACE_CYCLES       = PRE_BOOST_CYCLES + NOISE_LIMIT_CYCLES + POST_BOOST_CYCLES + 3;
 
@@ -170,6 +173,25 @@ module artrise_fsm_tb;
         return AWAKE | TIMED_OUT;
     endfunction
 
+    // Outputs by cycle of the sleep tail (1 is the first) after a sleep from
+    // the outputs given; M2 is held first when post_on was high
+    function automatic logic [5:0] tail_trace(input logic [5:0] previous, input int cycle);
+        int held;
+        held = previous[2] ? M2_HOLD_CYCLES : 0;
+        if (cycle <= held)
+            return HELD | (previous & TIMED_OUT);
+        if (cycle <= held + SLEEP_TAIL_CYCLES)
+            return TAIL | (previous & TIMED_OUT);
+        return IDLE | (previous & TIMED_OUT);
+    endfunction
+
+    task automatic expect_tail(input logic [5:0] previous, input int cycles, input string step);
+        for (int cycle = 1; cycle <= cycles; cycle++) begin
+            @(negedge clk);
+            check_outputs(tail_trace(previous, cycle), $sformatf("%s, tail cycle %0d", step, cycle));
+        end
+    endtask
+
     // Scenario helpers, each entered and left on a falling edge
     task automatic release_detectors();
         start_forced = 1'b0;
@@ -185,7 +207,7 @@ module artrise_fsm_tb;
 
     task automatic go_to_sleep();
         wake = 1'b0;
-        repeat (SLEEP_TAIL_CYCLES + 2) @(negedge clk);
+        repeat (HELD_TAIL_CYCLES + 2) @(negedge clk);
         vvdd_mv = 0;
         release_detectors();
         @(negedge clk);
@@ -240,6 +262,7 @@ module artrise_fsm_tb;
         // Normal wake on the lane model, then sleep through the tail
         wake_on_detectors(IDLE, "normal wake");
         wake = 1'b0;
+        expect_cycles(HELD, M2_HOLD_CYCLES, "M2 held in the sleep tail after active");
         expect_cycles(TAIL, SLEEP_TAIL_CYCLES, "sleep tail after active");
         expect_cycles(IDLE, 3, "sleep after active");
         vvdd_mv = 0;
@@ -261,6 +284,7 @@ module artrise_fsm_tb;
             check_outputs(timeout_trace(cycle), $sformatf("both steps time out, cycle %0d", cycle));
         end
         wake = 1'b0;
+        expect_cycles(HELD | TIMED_OUT, M2_HOLD_CYCLES, "M2 held, sleep tail keeps timeout");
         expect_cycles(TAIL | TIMED_OUT, SLEEP_TAIL_CYCLES, "sleep tail keeps timeout");
         expect_cycles(IDLE | TIMED_OUT, 3, "sleep keeps timeout");
         vvdd_mv = 0;
@@ -341,8 +365,7 @@ module artrise_fsm_tb;
                 check_outputs(normal_trace[cycle], $sformatf("normal wake, sleep at cycle %0d, cycle %0d", stop, cycle));
             end
             wake = 1'b0;
-            expect_cycles(TAIL, SLEEP_TAIL_CYCLES, $sformatf("normal wake, sleep tail from cycle %0d", stop));
-            expect_cycles(IDLE, 2, $sformatf("normal wake, sleep from cycle %0d", stop));
+            expect_tail(normal_trace[stop], HELD_TAIL_CYCLES + 2, $sformatf("normal wake, sleep from cycle %0d", stop));
             vvdd_mv = 0;
         end
 
@@ -355,10 +378,7 @@ module artrise_fsm_tb;
                 check_outputs(timeout_trace(cycle), $sformatf("timed-out wake, sleep at cycle %0d, cycle %0d", stop, cycle));
             end
             wake = 1'b0;
-            expect_cycles(TAIL | (timeout_trace(stop) & TIMED_OUT), SLEEP_TAIL_CYCLES,
-                          $sformatf("timed-out wake, sleep tail from cycle %0d", stop));
-            expect_cycles(IDLE | (timeout_trace(stop) & TIMED_OUT), 2,
-                          $sformatf("timed-out wake, sleep from cycle %0d", stop));
+            expect_tail(timeout_trace(stop), HELD_TAIL_CYCLES + 2, $sformatf("timed-out wake, sleep from cycle %0d", stop));
         end
         release_detectors();
         vvdd_mv = 0;
@@ -383,10 +403,10 @@ module artrise_fsm_tb;
         end
 
         // Reset in each cycle of the sleep tail
-        for (int stop = 1; stop <= SLEEP_TAIL_CYCLES; stop++) begin
+        for (int stop = 1; stop <= HELD_TAIL_CYCLES; stop++) begin
             wake_on_detectors(IDLE, $sformatf("wake before reset in tail cycle %0d", stop));
             wake = 1'b0;
-            expect_cycles(TAIL, stop, "sleep tail before reset");
+            expect_tail(AWAKE, stop, "sleep tail before reset");
             pulse_reset();
         end
 
@@ -400,15 +420,32 @@ module artrise_fsm_tb;
         expect_cycles(SETTLE, 1, "wake after reset release");
         go_to_sleep();
 
-        // Wake returns during the sleep tail: det_en stays up into pre-boost
-        for (int stop = 1; stop <= SLEEP_TAIL_CYCLES; stop++) begin
+        // Wake returns during the sleep tail after active: it is taken at once,
+        // but for the cycle in which M2 starts to park, and det_en stays up
+        // into pre-boost
+        for (int stop = 1; stop <= HELD_TAIL_CYCLES; stop++) begin
             wake_on_detectors(IDLE, $sformatf("wake before tail return %0d", stop));
             wake = 1'b0;
-            expect_cycles(TAIL, stop, $sformatf("tail before wake returns in cycle %0d", stop));
+            expect_tail(AWAKE, stop, $sformatf("tail before wake returns in cycle %0d", stop));
             vvdd_mv = 0;
             wake = 1'b1;
-            expect_cycles(TAIL, SLEEP_TAIL_CYCLES - stop, "tail runs out with wake high");
+            if (stop == M2_HOLD_CYCLES + 1)
+                expect_cycles(TAIL, 1, "M2 parks with wake high");
             wake_on_detectors(IDLE, $sformatf("wake from tail cycle %0d", stop));
+            go_to_sleep();
+        end
+
+        // Wake returns during the short tail of a sleep in pre-boost: the tail
+        // runs out first
+        for (int stop = 1; stop <= SLEEP_TAIL_CYCLES; stop++) begin
+            wake = 1'b1;
+            expect_cycles(SETTLE, 1, $sformatf("wake before short tail return %0d, settle cycle", stop));
+            wake = 1'b0;
+            expect_tail(SETTLE, stop, $sformatf("short tail before wake returns in cycle %0d", stop));
+            vvdd_mv = 0;
+            wake = 1'b1;
+            expect_cycles(TAIL, SLEEP_TAIL_CYCLES - stop, "short tail runs out with wake high");
+            wake_on_detectors(IDLE, $sformatf("wake from short tail cycle %0d", stop));
             go_to_sleep();
         end
 
@@ -417,9 +454,8 @@ module artrise_fsm_tb;
         // still be followed by one armed cycle.
         wake_on_detectors(IDLE, "wake before tail return with VVDD up");
         wake = 1'b0;
-        expect_cycles(TAIL, 1, "tail with VVDD up");
+        expect_cycles(HELD, 1, "tail with VVDD up");
         wake = 1'b1;
-        expect_cycles(TAIL, SLEEP_TAIL_CYCLES - 1, "tail runs out with VVDD up");
         expect_cycles(SETTLE, 1, "VVDD up, settle cycle");
         expect_cycles(ARMED, 1, "VVDD up, one armed cycle");
         expect_cycles(LIMITING, 1, "VVDD up, one noise-limit cycle");
