@@ -11,7 +11,8 @@ crs iref 0 1p
 * sequencer pins through 50 ohm with 100 ps edges and the pin buffers
 * det_en and nl_on at 5 ns; arm 9 to 30 ns, ended by the time limit; arm again at 40 ns, ended by
 * MS_START when VVDD steps up at 43 ns; post_on 65 to 100 ns; nl_on falls at 95 ns, and det_en at
-* 130 ns, once the M2 gate diode's sinks have retired (21 ns at ss)
+* 130 ns, once the M2 gate diode's sinks have retired (21 ns at ss); the run goes on to 300 ns,
+* because M3's gate takes over 100 ns to rise at ss
 vdn dns 0 pwl(0 0 5n 0 5.1n {vdd} 130n {vdd} 130.1n 0)
 vnl nls 0 pwl(0 0 5n 0 5.1n {vdd} 95n {vdd} 95.1n 0)
 var ars 0 pwl(0 0 9n 0 9.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 55n {vdd} 55.1n 0)
@@ -46,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save det_en nl_on arm post_on ms_start xcore.g1 xcore.vbp_nl xcore.g3 vda#branch vme#branch vmn#branch
-tran 20p 145n
+tran 20p 300n
 let i_vdda = vda#branch
 let i_det = vme#branch
 let i_nl = vmn#branch
