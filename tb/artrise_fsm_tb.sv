@@ -262,9 +262,7 @@ module artrise_fsm_tb;
         // Normal wake on the lane model, then sleep through the tail
         wake_on_detectors(IDLE, "normal wake");
         wake = 1'b0;
-        expect_cycles(HELD, M2_HOLD_CYCLES, "M2 held in the sleep tail after active");
-        expect_cycles(TAIL, SLEEP_TAIL_CYCLES, "sleep tail after active");
-        expect_cycles(IDLE, 3, "sleep after active");
+        expect_tail(AWAKE, HELD_TAIL_CYCLES + 3, "sleep after active");
         vvdd_mv = 0;
 
         // Record the normal wake cycle by cycle for the sleep sweep below
@@ -284,9 +282,7 @@ module artrise_fsm_tb;
             check_outputs(timeout_trace(cycle), $sformatf("both steps time out, cycle %0d", cycle));
         end
         wake = 1'b0;
-        expect_cycles(HELD | TIMED_OUT, M2_HOLD_CYCLES, "M2 held, sleep tail keeps timeout");
-        expect_cycles(TAIL | TIMED_OUT, SLEEP_TAIL_CYCLES, "sleep tail keeps timeout");
-        expect_cycles(IDLE | TIMED_OUT, 3, "sleep keeps timeout");
+        expect_tail(AWAKE | TIMED_OUT, HELD_TAIL_CYCLES + 3, "sleep keeps timeout");
         vvdd_mv = 0;
         release_detectors();
 
