@@ -632,3 +632,51 @@ instead cut M2's current by a quarter at ss through the switches' degeneration. 
 bias as its schematic; the entry bias_extracted_in_whole_circuit in signoff/pending lists what the drawn group of 9c9f1e4 still needs:
 sink switches beside their fingers, less step-timing current, a model refit and interruption times that fall
 in POST_BOOST at ff.
+
+A wake that found VVDD charged dipped it past 20 mV
+---------------------------------------------------
+
+With wake dropped for 12 ns at 60 ns, in POST_BOOST, the dip over the whole sequence read 23.2 mV at tt and 27.5
+mV at ff, and 20.6 mV at ff with the drop at 56 ns. A second wake after a 3-cycle sleep from ACTIVE read 17.1 mV
+at tt and 20.3 mV at ff from its own edge, and 20.6 mV at ff after a 6-cycle sleep (``signoff sim`` of the wake
+bench at 54c0a5e, sleep at 104 ns, extracted as in CI). After a 12-cycle sleep the same wake read only 8.7 mV at
+tt, because the domain's clock buffer keeps switching in sleep and had pulled VVDD 13 mV below VDDL by the wake
+edge.
+
+Two charges add up. At sleep entry the segment driver lifts M3's gate, and the part of that swing after M3 stops
+conducting couples through M3's overlap into a VVDD that nothing holds, since M2 is parked from ACTIVE on. VVDD
+rose 8 mV above VDDL at tt, about 20 ns after the sleep. At the next wake's post_on the gate falls through the
+same band before M3 conducts and pulls VVDD down, while M2, with no headroom, puts the charge back slowly. A wake
+edge that came before the lift had decayed saw both.
+
+Three attempts, each kept:
+
+#. The sequencer keeps nl_on for eight cycles of the sleep tail after POST_BOOST or ACTIVE, so M2 is back on its
+   bias before M3's gate leaves conduction and returns the coupled charge to VDDL. M3's gate was within 50 mV of
+   VDDL 30 ns after post_on fell at tt and 40 ns at ss, 85 C, 1.62 V. The 60 ns case still read 23.5 mV at ff
+   and the 3-cycle sleep 17.3 mV. At ff the fast 12/1 pull-up made M3 send its channel charge back to VDDL as a
+   0.46 mA reverse pulse, which rang the rails by some 12 mV as the sleep began. The flow then missed
+   setup at the slow corner by 0.105 ns on det_en, so det_en and nl_on are now decoded from the present state.
+#. A 4/1 pull-up (was 12/1) with ten cycles of hold. In scratch runs on the schematic at ff the lift and most of
+   the reverse pulse were gone, and the 60 ns case read 20.9 mV (22.6 mV for the first attempt on the
+   schematic). What was left is the pull-down's coupling at the next post_on. VVDD sat 8 to 11 mV below VDDL
+   while M2, in deep triode near 7 mS, put back some 60 uA, and that trough adds to the rails' ring from the
+   interrupted takeover.
+#. A 2/1 pull-down (was 3/1) lowers that coupling current, and POST_BOOST lasts three cycles so that M3 still
+   takes over before ready at ss. On the extracted circuit at ff the 60 ns case reads 18.3 mV and the wake after
+   a 3-cycle sleep 13.3 mV (``signoff sim`` at ff with the sleep at 104 ns). Every wake takes 4 ns longer, 50.6 ns
+   at ss, and M3's current now rises in about 2.3 ns.
+
+A reset is not covered by this. rst_n drops every enable at once, and while the reset and its synchroniser
+last, the domain's clock discharges VVDD with every segment off. With rst_n asserted for 8 ns at 52, 56 or 60 ns
+the dip over the sequence reads 19.5 to 23.9 mV at ff, which no row holds.
+
+The model's M3 gate fell at 5 V/ns once the pull-up was slow
+-------------------------------------------------------------
+
+With the 4/1 pull-up, M3's gate no longer reached the middle of its conducting band within the model's driver
+bench, which ended 45 ns after post_on fell. The rising fit then took its dead-band rate from the last sample,
+102 V/ns at ss, and the ramp part blends the rising and falling rates over 5 mV at the start of each edge, so
+the model's M3 gate fell by 0.6 V in 0.25 ns at post_on and the model read 74 mV of VGND at ss against 14.6 mV on
+the transistors (409%). The driver bench now runs to 300 ns, and the model reads 7.0, 4.9 and 13.9% from the
+transistors at tt, ss and ff (``signoff sim`` of the model bench at each corner, db29e3c's tree).
