@@ -14,11 +14,11 @@ into three steps, as in "A Three-Step Power-Gating Turn-on Technique for Control
    metastable window at a limited current of about 1.5 mA, up to MS_END, one lvt nfet threshold below VDD.
    Three charge-sharing steps take M2's gate across its dead band, and the diode's sinks then switch on one group
    after another along a short delay line, so that M2's current ramps up rather than steps.
-#. POST_BOOST. The large segment M3 (2500 um) closes the last millivolts to VDD, and ready rises two cycles later.
+#. POST_BOOST. The large segment M3 (2500 um) closes the last millivolts to VDD, and ready rises three cycles later.
 
 Two continuous-time detectors with hysteresis mark MS_START and MS_END. A synchronous sequencer on the 250 MHz clock
 arms each step, ends it on its synchronised detector or on a cycle count, and raises ready. In ACTIVE only M3 holds
-VVDD, and in SLEEP every segment, the bias and the detectors are off.
+VVDD, and in SLEEP, once its tail has run out, every segment, the bias and the detectors are off.
 
 Pins
 ----
@@ -86,16 +86,22 @@ Operating conditions
    * - Clock
      - 250 MHz, 100 ps edges through 50 ohm
    * - iref
-     - 10 uA
+     - 10 uA from a supply of its own, with 10 Mohm and 1 pF at the pin, as in every bench
    * - Package, each of VDD and ground
      - 0.217 ohm and 8.18 nH in series, 5.32 pF from the die node to board ground
    * - Neighbouring lane
-     - 10 mA from VDDL to VGND
+     - a resistor of VDD / 10 mA (180 ohm at 1.8 V) from VDDL to VGND, 10 mA at the corner's supply
    * - Gated domain
      - 20 pF of cap_mim_m3_1 decoupling and a PRBS7 generator of sky130_fd_sc_hd cells at 250 MHz
 
 The corners of every figure below are tt (1.80 V, 27 C, typical R and C), ss (1.62 V, -40 C, high R and C) and ff
 (1.98 V, 85 C, low R and C).
+
+The figures hold for these sources. The neighbour's resistor damps the package resonance. With a constant 10 mA
+sink in its place the ring that ACTIVE entry excites is damped less, and scratch runs of the wake bench at 1.98 V
+and -40 C read a dip of 8.2 mV at tt and 14.8 mV at ff, against 20 mV, and VGND of 25.3 and 32.6 mV. That case was
+not run with the bias drawn. With an ideal 10 uA source and no capacitance at the iref pin, VGND reads higher,
+25.2 mV at ff in a scratch run against 21.5 mV with the benches' source. (Scratch runs at fff9a65.)
 
 Results
 -------
@@ -437,12 +443,12 @@ and both detector outputs pass a two-flop synchroniser, so a step ends two to th
      - ready
      - Leaves on
    * - SLEEP
-     - 0, or 1 for two cycles after wake falls
+     - 1 for the tail after wake falls (2 cycles, or 12 after POST_BOOST or ACTIVE), then 0
+     - 1 for the first 10 cycles of the tail after POST_BOOST or ACTIVE, then 0
      - 0
      - 0
      - 0
-     - 0
-     - wake, once the two-cycle tail has run out
+     - wake, in every cycle of the tail but the one in which nl_on has just fallen
    * - PRE_BOOST
      - 1
      - 1
@@ -463,7 +469,7 @@ and both detector outputs pass a two-flop synchroniser, so a step ends two to th
      - 0
      - 1
      - 0
-     - 2 cycles
+     - 3 cycles
    * - ACTIVE
      - 0
      - 0
@@ -473,9 +479,11 @@ and both detector outputs pass a two-flop synchroniser, so a step ends two to th
      - wake low
 
 A low wake in any step takes the sequencer back to SLEEP, where det_en stays high for two more cycles so that the
-segments ramp off on a live bias. The timeout flag is cleared at the start of each wake and set when PRE_BOOST or
-NOISE_LIMIT ends on its count. At 250 MHz the counts are 40 ns for PRE_BOOST and 48 ns for NOISE_LIMIT, well past
-the detectors' trips at every corner. A wake that ends on both counts enters ACTIVE after 24 cycles (96 ns).
+segments ramp off on a live bias. A sleep from POST_BOOST or ACTIVE first turns M2 back on for ten cycles, while
+M3's gate rises. The part of that swing after M3 stops conducting couples charge through M3's overlap into VVDD,
+and M2 returns it to VDDL, so that a wake soon after finds VVDD at VDDL and not above it. The timeout flag is
+cleared at the start of each wake and set when PRE_BOOST or NOISE_LIMIT ends on its count. At 250 MHz the counts are 40 ns for PRE_BOOST and 48 ns for NOISE_LIMIT, well past
+the detectors' trips at every corner. A wake that ends on both counts enters ACTIVE after 25 cycles (100 ns).
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd at 250 MHz (doc/flow.rst). It routes with
 no violation and meets setup and hold at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty with
@@ -539,12 +547,16 @@ Integration
   recharged from 10 uA at a wake. Its 10 uA is not part of the sleep current.
 - VDDA is the sense block's supply. Every bench ties it to VDDL at the macro's edge, and no other supply was run.
   M2's gate diode sits on VDDA while M2's source is VDDL, so the two must stay together.
-- The clock must run whenever wake may change, and for two cycles after wake falls. Only the sequencer's registers
-  see it in the core. In the benches the same clock also feeds the domain through a clock buffer on VVDD.
+- The clock must run whenever wake may change, and for twelve cycles after wake falls. Only the sequencer's
+  registers see it in the core. In the wake bench the same clock also feeds the domain through a clock buffer on
+  VVDD, which keeps switching in sleep and slowly pulls VVDD down.
 - ready is the domain's reset. The domain must not start until ready is high, and it must treat VVDD as lost once
   wake falls.
-- While the lane sleeps, its inputs must be held at VGND or isolated, because VVDD floats down to VGND through the
-  domain's own leakage. The benches hold the domain's clock and reset low in sleep.
+- While the lane sleeps, its inputs must be held at VGND or isolated, because VVDD floats in sleep. It settles
+  where the header's leakage balances the domain's, well above VGND and near VDDL when hot, so the domain is
+  neither powered nor discharged: 1.06 V at ss, -40 C, 1.29 V at tt and 1.97 V at ff, 85 C in the operating point
+  of the sleep bench without its 1 kohm (scratch runs at fff9a65). The sleep bench itself holds the domain's clock
+  and reset low and pulls VVDD to VGND through 1 kohm.
 - timeout is for test and status only. A wake that ends on its counts still completes, with higher bounce.
 
 Not run

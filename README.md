@@ -129,7 +129,7 @@ the CI run above).
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | the whole lane (benches/lane.spice): board supply and ground behind the package model, the 10 mA neighbour, iref from its own supply, clk, rst_n and wake through 50 ohm with 100 ps edges, the sequencer RTL in Icarus through d_cosim, every analog block as transistors and the PRBS domain; it starts asleep with VVDD at 0 V, wakes at 20 ns and runs 280 ns | woke, vgnd_pp_mv, vddl_pp_mv, wake_ns, vvdd_dip_mv, bias_ua, bias_peak_ua, hdr_didt_ma_ns, lane_didt_ma_ns, timeout, segment current rise and fall times, m2_settle_ns, vvdd_at_m1_off_mv, i1_at_ref2_ua |
+| wake | the whole lane (benches/lane.spice): board supply and ground behind the package model, the neighbour as a resistor of VDD / 10 mA (180 ohm at 1.8 V), iref from its own supply with 10 Mohm and 1 pF at the pin, clk, rst_n and wake through 50 ohm with 100 ps edges, the sequencer RTL in Icarus through d_cosim, every analog block as transistors and the PRBS domain; it starts asleep with VVDD at 0 V, wakes at 20 ns and runs 280 ns, or 340 ns with a second wake | woke, vgnd_pp_mv, vddl_pp_mv, wake_ns, vvdd_dip_mv, the same of the last wake where there are two (last_*), bias_ua, bias_peak_ua, hdr_didt_ma_ns, lane_didt_ma_ns, timeout, segment current rise and fall times, m2_settle_ns, vvdd_at_m1_off_mv, i1_at_ref2_ua |
 | drop | ACTIVE control levels held for 2 us through the sequencer's output buffers, 10 mA beside the domain | drop_mv, g3_drift_mv |
 | sleep | SLEEP control levels through the same buffers, VVDD pulled to VGND through 1 kohm, current averaged over the last 200 ns of a 1 us transient | sleep_ua, sleep_vdda_ua |
 | trip | the sense block (bias, references, both detectors) with VVDD swept by a 1 V/us triangle, then a 0.1 V/ns ramp; headroom is read from copies of the pair and loads on the labelled node voltages, because extraction renames the devices | ms_start_mv, ms_end_mv, trip_gap_mv, hysteresis_mv, headroom_mv, bias_settle_ns, delay_start_ns, delay_end_ns |
