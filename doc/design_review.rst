@@ -239,6 +239,11 @@ row held. These are the cases found against the second release's plan, and what 
        removed. The steps are sized to stay inside the dead band at ff, the narrowest, and the sink on nl_on
        crosses the rest at ss.
      - m2_settle at ss and ff, and M2's current edge at ff in the wake figures (CI run at d21790f).
+   * - C5
+     - M3's gate couples charge into VVDD while M2 is parked. A wake that found VVDD charged dipped 27.5 mV at ff.
+     - high
+     - M2 is held ten sleep cycles, M3's limiters are slower and POST_BOOST lasts three cycles.
+     - sleep_in_step_dip and rewake_* (CI run at 963d3a8).
 
 Runs that exist
 ---------------
