@@ -29,7 +29,8 @@ CROSSINGS = [
 # shortest bench of each block, by section: the signoff bench, the block, its fixed parameters and the rows
 # shown (None: those that hold without `at` values). The wake runs as a plain wake with no interruption, and
 # once more as a wake after a 3- and a 12-cycle sleep from ACTIVE, which finds VVDD charged.
-PLAIN = ["--at", "t_sleep=1", "--at", "t_reset=1", "--at", "vvdd_start=0"]
+PLAIN = ["--at", "t_sleep=1", "--at", "t_reset=1", "--at", "vvdd_start=0", "--at", "sleep_for=12e-9",
+         "--at", "t_stop=280e-9"]
 BENCHES = {
     "drop": ("drop", "header", [], None),
     "trip": ("trip", "detectors, references and bias", [], None),
