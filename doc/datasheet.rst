@@ -107,7 +107,7 @@ Results
 -------
 
 Every figure in this table comes from one run of ``.ci/run`` (``make test``, which runs ``signoff run`` on each
-configuration) on a clean clone of commit d21790f with an empty HOME, on 2026-12-25. In the whole circuit the
+configuration) on a clean clone of commit 963d3a8 with an empty HOME, on 2026-12-25. In the whole circuit the
 header, the segment driver, cmp_hyst, ref_start and ref_end ran extracted from their layouts, the bias as its
 schematic and the domain as kit cells from their schematics. Worst is the worst value over tt, ss and ff where
 the row applies. Margin is the distance to the limit as a share of the limit, or in the row's unit where the
@@ -130,39 +130,51 @@ limit is zero. The goals gate nothing.
      - all drawn blocks extracted but the bias
    * - VGND peak-to-peak during wake-up
      - at most 90 mV
-     - 21.4 mV
+     - 21.5 mV
      - ff
      - 76%
      - all drawn blocks extracted but the bias
    * - VGND peak-to-peak, 20 mismatch seeds at tt
      - at most 90 mV
-     - 14.6 mV
+     - 14.7 mV
      - tt
      - 84%
      - all drawn blocks extracted but the bias
    * - VGND peak-to-peak, stretch row
      - at most 50 mV
-     - 21.4 mV
+     - 21.5 mV
      - ff
      - 57%
      - all drawn blocks extracted but the bias
    * - VDDL peak-to-peak during wake-up
      - at most 150 mV
-     - 17.7 mV
+     - 17.6 mV
      - ff
      - 88%
      - all drawn blocks extracted but the bias
    * - Wake edge to ready, VVDD within 5%
      - at most 60 ns
-     - 46.6 ns
+     - 50.6 ns
      - ss
-     - 22%
+     - 16%
      - all drawn blocks extracted but the bias
    * - VVDD dip during wake-up
      - at most 20 mV
-     - 12.9 mV
+     - 11.8 mV
      - ff
-     - 35%
+     - 41%
+     - all drawn blocks extracted but the bias
+   * - VVDD dip over a wake interrupted by a 12 ns sleep, whole sequence (own row)
+     - at most 20 mV
+     - 18.3 mV
+     - ff, sleep at 60 ns
+     - 8%
+     - all drawn blocks extracted but the bias
+   * - VVDD dip of a wake after a sleep from ACTIVE, from its own edge (own row)
+     - at most 20 mV
+     - 13.8 mV
+     - ff, 12-cycle sleep
+     - 31%
      - all drawn blocks extracted but the bias
    * - Header drop at 10 mA
      - at most 36 mV
@@ -184,7 +196,7 @@ limit is zero. The goals gate nothing.
      - all drawn blocks extracted but the bias
    * - Detector, reference and bias current during wake-up (mean)
      - at most 200 uA
-     - 175 uA
+     - 176 uA
      - tt
      - 12%
      - all drawn blocks extracted but the bias
@@ -208,13 +220,13 @@ limit is zero. The goals gate nothing.
      - all drawn blocks extracted but the bias
    * - Model VGND peak-to-peak against the transistors
      - at most 25%
-     - 21.1%
-     - tt
-     - 3.9 points
+     - 13.9%
+     - ff
+     - 11.1 points
      - model against the transistors as above
    * - Goal: VGND peak-to-peak
      - at most 15 mV
-     - 21.4 mV
+     - 21.5 mV
      - ff
      - missed (goal)
      - all drawn blocks extracted but the bias
@@ -244,40 +256,48 @@ limit is zero. The goals gate nothing.
      - routed sequencer
    * - Setup slack, slow corner, 5% derate
      - at least 0 ns
-     - 0.163 ns
+     - 0.135 ns
      - ss, 1.60 V, -40 C
-     - 0.163 ns
+     - 0.135 ns
      - routed sequencer with its parasitics
    * - Hold slack, slow corner, 5% derate
      - at least 0 ns
-     - 0.637 ns
+     - 0.171 ns
      - ss, 1.60 V, -40 C
-     - 0.637 ns
+     - 0.171 ns
      - routed sequencer with its parasitics
    * - Setup slack, fast corner, 5% derate
      - at least 0 ns
-     - 1.340 ns
+     - 1.303 ns
      - ff, 1.95 V, -40 C
-     - 1.340 ns
+     - 1.303 ns
      - routed sequencer with its parasitics
    * - Hold slack, fast corner, 5% derate
      - at least 0 ns
-     - 0.155 ns
+     - 0.097 ns
      - ff, 1.95 V, -40 C
-     - 0.155 ns
+     - 0.097 ns
      - routed sequencer with its parasitics
 
 The bias row holds the mean VDDA current from the wake edge to ready. Its largest 5 ns mean is 217 uA at ff. In
-the same run VGND reads 14.1, 15.4 and 21.4 mV at tt, ss and ff, and the lane's current slope (header and VDDA
-current smoothed over 0.5 ns) 0.85, 0.72 and 1.16 mA/ns. M1 carries at most 15.8 uA when VVDD crosses REF2 (ss)
-and at most 41.5 uA over 20 seeds at tt, against the project's 50 uA, and M2 settles within 3.74 ns of det_en at
+the same run VGND reads 14.1, 14.6 and 21.5 mV at tt, ss and ff, and the lane's current slope (header and VDDA
+current smoothed over 0.5 ns) 0.76, 0.72 and 1.16 mA/ns. M1 carries at most 15.9 uA when VVDD crosses REF2 (ss)
+and at most 40.4 uA over 20 seeds at tt, against the project's 50 uA, and M2 settles within 3.74 ns of det_en at
 ss against 4 ns. Every bias branch settles within 2.27 ns of det_en (ff) against 3 ns. The detectors' hysteresis
-is 35.9 to 45.8 mV at the corners and at least 30.3 mV over 20 seeds at ss. The wakes interrupted by a sleep or
-a reset in each step, and those that find VVDD part charged, keep VGND within 29.8 mV and VDDL within 31.9 mV,
-and every one of them wakes the domain.
+is 35.9 to 45.8 mV at the corners and at least 30.3 mV over 20 seeds at ss.
+
+The wakes interrupted by wake dropped for 12 ns or by rst_n asserted for 8 ns, at 30, 52, 56 and 60 ns after the
+run's start, and the wakes that find VVDD at 0.8 or 1.5 V, keep VGND within 29.9 mV and VDDL within 32.0 mV, and
+every one of them wakes the domain. Those are the only times run. A reset earlier in PRE_BOOST reads higher:
+rst_n asserted for 8 ns at 26.5 ns read 35.9 mV of VGND and 38.9 mV of VDDL at tt (scratch run at fff9a65). With
+wake dropped, the dip over the whole sequence stays within 18.3 mV (ff, 60 ns). With rst_n asserted, every
+enable drops at once and the domain's clock discharges VVDD until the wake resumes, so the dip over the sequence
+reaches 23.9 mV at ff, which no row holds (doc/design_notes.rst). A second wake after a sleep from ACTIVE of 3 or
+12 cycles, read from its own edge, dips VVDD by 13.8 mV at worst (ff) and takes 26.6 ns, and 14.2 mV at worst
+over the crossings in doc/crossings.rst (sf, -40 C, 1.98 V).
 
 Two of the project's own budgets are missed and listed in signoff/pending as out of reach. M2's current rises
-from 10% to 90% in 2.15 ns at worst (ss) and M3's in 1.67 ns (ss), against 3 ns, after four and three recorded
+from 10% to 90% in 2.15 ns at worst (ss) and M3's in 2.32 ns (ss), against 3 ns, after four and three recorded
 attempts (doc/attempts/). The VGND row, which those budgets protect, holds with 76% margin.
 
 The drawn header passes its own configuration (signoff/header.toml), the header with the drawn segment driver
@@ -565,8 +585,8 @@ Not run
 The following was not run, or runs only in part:
 
 - The sf and fs corners and the crossings of supply and temperature run only in ``make crossings``
-  (doc/crossings.rst, at d21790f), outside CI. At fs, 85 C the MS_START tail leaves saturation (headroom -21.4
-  and -12.2 mV) and M1 still carries 74.8 uA at REF2 at 1.62 V, and at ff and sf, -40 C, 1.62 V the bias settles
+  (doc/crossings.rst, at fff9a65), outside CI. At fs, 85 C the MS_START tail leaves saturation (headroom -21.4
+  and -12.2 mV) and M1 still carries 74.9 uA at REF2 at 1.62 V, and at ff and sf, -40 C, 1.62 V the bias settles
   in 3.14 and 3.42 ns against 3 ns; all stay open in signoff/pending.
 - The bias is drawn and runs extracted in signoff/detectors.toml, but the whole circuit runs it as its
   schematic: drawn, its M2 gate group took m2_settle to 6.4 ns at ss, and a faster drawing (commit 9c9f1e4) met

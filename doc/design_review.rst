@@ -263,7 +263,7 @@ Open budgets
 Two budgets of the plan are missed and stand as own rows in signoff/pending, each with its recorded attempts.
 M2's current rises in about 2.1 to 2.5 ns against 3 ns, because m2_settle leaves under 1 ns from det_en to M2's
 10% point, which at ss must hold the bias start, the dead-band steps and the end of the dead band. M3's current
-rises in under 2 ns, because in a wake it only closes the last 15 to 25 mV that M2 leaves in deep triode.
+rises in about 2.3 ns, because in a wake it only closes the last 15 to 25 mV that M2 leaves in deep triode.
 
 The second release's plan also asks for the bias extracted in the whole circuit, and that stays open
 (bias_extracted_in_whole_circuit in signoff/pending). Rows at crossings outside the configuration's corners are
