@@ -311,8 +311,7 @@ Main curves
 
 A plain wake at tt, ss and ff on the transistors, with the header, the segment driver and the detectors
 extracted and the bias as its schematic, from ``make wake-corners`` (the wake bench through ``signoff sim`` at
-each corner's own temperature) at commit 94a33a2, whose circuit differs from this release's only in the
-hysteresis copy of cmp_hyst (3.1 against 3.3 um), which no wake figure reads. M2 starts the wake within about
+each corner's own temperature) at commit 9d4fb32, whose circuit is this release's. M2 starts the wake within about
 1 ns of det_en: three charge-sharing steps carry its gate across the dead band and the diode's sinks then switch
 on along the ramp line. M1 adds its ramped current once arm rises and is off again before VVDD reaches MS_END,
 and M3 takes over in POST_BOOST. The largest VGND event is M2's turn-on. The steady ripple after the wake is the
@@ -321,9 +320,9 @@ PRBS domain switching at 250 MHz.
 .. image:: compare_tt.png
 
 Artrise against an abrupt header (M3 alone, its gate switched by one strong inverter) and against a single
-header (M3 alone, its gate ramped by a weak driver sized for Artrise's worst wake time, 46.6 ns at ss), on the
-same package, neighbour, clock and domain, from ``make compare`` at commit 94a33a2 (doc/compare.rst; the same
-circuit as this release but for the hysteresis copy):
+header (M3 alone, its gate ramped by a weak driver sized for Artrise's worst wake time, 50.6 ns at ss), on the
+same package, neighbour, clock and domain, from ``make compare`` at commit f36ab81 (doc/compare.rst; this
+release's circuit):
 
 .. list-table::
    :header-rows: 1
@@ -337,9 +336,9 @@ circuit as this release but for the hysteresis copy):
    * - tt
      - Artrise
      - 14.1
-     - 14.2
-     - 5.3
-     - 42.5
+     - 14.1
+     - 6.6
+     - 46.5
    * - tt
      - abrupt
      - 904.7
@@ -348,16 +347,16 @@ circuit as this release but for the hysteresis copy):
      - 13.6
    * - tt
      - single ramp
-     - 28.5
-     - 28.4
-     - 35.0
-     - 36.7
+     - 26.2
+     - 26.6
+     - 27.6
+     - 39.3
    * - ss
      - Artrise
-     - 15.4
-     - 13.6
-     - 6.7
-     - 46.6
+     - 14.6
+     - 13.2
+     - 4.5
+     - 50.6
    * - ss
      - abrupt
      - 586.3
@@ -366,16 +365,16 @@ circuit as this release but for the hysteresis copy):
      - 14.2
    * - ss
      - single ramp
-     - 27.2
-     - 27.7
-     - 32.7
-     - 46.6
+     - 25.0
+     - 25.6
+     - 26.8
+     - 50.6
    * - ff
      - Artrise
-     - 21.4
-     - 17.7
-     - 12.9
-     - 42.5
+     - 21.5
+     - 17.6
+     - 11.8
+     - 46.5
    * - ff
      - abrupt
      - 1193.8
@@ -384,14 +383,14 @@ circuit as this release but for the hysteresis copy):
      - 12.9
    * - ff
      - single ramp
-     - 24.8
-     - 28.0
-     - 28.1
-     - 29.0
+     - 25.7
+     - 23.4
+     - 23.1
+     - 30.9
 
-The abrupt header bounces VGND 38 to 64 times as much as Artrise. The single ramp, sized to the same worst wake
-time, bounces VGND 1.2 to 2.0 times as much, and because its current stops sharply once its gate crosses the
-conducting band, VVDD then dips by 28 to 35 mV against the specification's 20 mV at every corner. A plain header
+The abrupt header bounces VGND 40 to 64 times as much as Artrise. The single ramp, sized to the same worst wake
+time, bounces VGND 1.2 to 1.9 times as much, and because its current stops sharply once its gate crosses the
+conducting band, VVDD then dips by 23 to 28 mV against the specification's 20 mV at every corner. A plain header
 has no ready, so its wake time is read as VVDD within 5% of VDD, which favours the references.
 
 .. image:: sweep_vdd.png

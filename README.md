@@ -97,14 +97,14 @@ worst (sf, -40 C, 1.62 V).
 ![VVDD, VGND and VDDL during a wake at typical](doc/wake_tt.png)
 
 The plot is what `make wake` draws from one extracted wake at tt (`signoff sim signoff/artrise.toml wake --corner tt`
-at 27 C with no interruption), from the record that `make wake-corners` wrote at commit 54a2083, whose circuit
+at 27 C with no interruption), from the record that `make wake-corners` wrote at commit 9d4fb32, whose circuit
 is the CI run's. VGND and VDDL are shown about their means. doc/wake_corners.png shows the same wake at tt, ss and ff with
 the segment currents.
 
-Beyond CI, `make compare` (at commit 54a2083, the circuit of the CI run) sets Artrise beside
-an abrupt header and a single slow-ramp header (doc/compare.rst): the abrupt header bounces VGND 38 to 64 times as
-much, and the single ramp, sized for the same worst wake time, bounces VGND 1.2 to 2.0 times as much and dips
-VVDD by 28 to 35 mV against the 20 mV row. `make sweeps` runs the model over supply, temperature, neighbour
+Beyond CI, `make compare` (at commit f36ab81, the circuit of the CI run) sets Artrise beside
+an abrupt header and a single slow-ramp header (doc/compare.rst): the abrupt header bounces VGND 40 to 64 times as
+much, and the single ramp, sized for the same worst wake time, bounces VGND 1.2 to 1.9 times as much and dips
+VVDD by 23 to 28 mV against the 20 mV row. `make sweeps` runs the model over supply, temperature, neighbour
 current, package inductance and decoupling (doc/sweeps.rst); its last run is of the first release (commit
 a338fcb), before the M2 turn-on changed, and was not run again. There, with 40 pF of decoupling, the wake took
 62.4 ns, over the 60 ns row, which is written for the 20 pF domain.
