@@ -59,6 +59,7 @@ module artrise_fsm (
     logic [1:0] end_sync;
     logic       start_seen;
     logic       end_seen;
+    logic       tail_wake;
 
     // Reset synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -92,10 +93,7 @@ module artrise_fsm (
 
         case (state)
             SLEEP: begin
-                // A wake is taken in every cycle of the tail but the one in
-                // which M2 starts to park, so det_en stays high straight into
-                // PRE_BOOST when wake is already back.
-                if (wake && !remaining[SLEEP_TAIL_CYCLES]) begin
+                if (tail_wake) begin
                     state_next     = PRE_BOOST;
                     remaining_next = PRE_BOOST_COUNT;
                     timeout_next   = 1'b0;
@@ -150,6 +148,11 @@ module artrise_fsm (
         endcase
     end
 
+    // A wake is taken in every cycle of the sleep tail but the one in which
+    // M2 starts to park, so det_en stays high straight into PRE_BOOST when
+    // wake is already back
+    assign tail_wake = wake && !remaining[SLEEP_TAIL_CYCLES];
+
     // det_en and nl_on of the next cycle, decoded from the present state
     // because through the next-state decode det_en missed setup at the slow
     // corner; the other outputs follow the next state
@@ -159,9 +162,8 @@ module artrise_fsm (
     always_comb begin
         case (state)
             SLEEP: begin
-                det_en_next = (wake && !remaining[SLEEP_TAIL_CYCLES]) || !(remaining[0] || remaining[1]);
-                nl_on_next  = (wake && !remaining[SLEEP_TAIL_CYCLES])
-                           || |remaining[LONGEST_STEP:SLEEP_TAIL_CYCLES + 2];
+                det_en_next = tail_wake || !(remaining[0] || remaining[1]);
+                nl_on_next  = tail_wake || |remaining[LONGEST_STEP:SLEEP_TAIL_CYCLES + 2];
             end
             PRE_BOOST, NOISE_LIMIT: begin
                 det_en_next = 1'b1;

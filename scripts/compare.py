@@ -23,7 +23,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from crossings import commit  # noqa: E402
+from crossings import PLAIN, commit  # noqa: E402
 from measure import wake  # noqa: E402
 from measure.waveform import (  # noqa: E402
     Table,
@@ -84,9 +84,8 @@ def artrise_record(corner):
 
 def artrise_command(corner):
     temp = corners()[corner]["temp"]
-    return (f"signoff sim signoff/artrise.toml wake --corner {corner} --samples 0 --at t_sleep=1 "
-            f"--at t_reset=1 --at vvdd_start=0 --at sleep_for=12e-9 --at t_stop=280e-9 --at temp={temp} "
-            f"-j 1 --out build/w_{corner}")
+    return (f"signoff sim signoff/artrise.toml wake --corner {corner} --samples 0 {' '.join(PLAIN)} "
+            f"--at temp={temp} -j 1 --out build/w_{corner}")
 
 
 def reference_command(header, corner, params, out):
