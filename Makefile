@@ -97,7 +97,7 @@ WAKE_RECORDS := build/w_tt/wake.dat build/w_ss/wake.dat build/w_ff/wake.dat
 build/w_%/wake.dat: build/artrise_cosim.vvp $(LAYOUTS) $(filter-out netlists/compare_%,$(wildcard netlists/*.spice)) \
                     benches/wake.sp benches/lane.spice benches/supply.spice benches/header_replica.spice
 	signoff sim signoff/artrise.toml wake --corner $* --samples 0 --at t_sleep=1 --at t_reset=1 \
-	    --at vvdd_start=0 --at sleep_for=12e-9 --at t_stop=280e-9 --at temp=$(WAKE_TEMP_$*) -j 1 --out build/w_$* || \
+	    --at vvdd_start=0 --at sleep_for=12e-9 --at clock_held=0 --at temp=$(WAKE_TEMP_$*) -j 1 --out build/w_$* || \
 	    echo "wake: signoff sim reported a missed row or a failed run at $* (see above)"
 	cp build/w_$*/spec/wake/$*_*/wake.dat $@
 

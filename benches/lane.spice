@@ -2,7 +2,7 @@
 .include $ROOT/netlists/artrise_sense.spice
 .include $ROOT/netlists/artrise_core.spice
 
-.param t_sleep=1 t_reset=1 vvdd_start=0 sleep_for=12e-9
+.param t_sleep=1 t_reset=1 vvdd_start=0 sleep_for=12e-9 clock_held=0
 * the earlier interrupt time as a node voltage, which the control section can read
 vint t_interrupt 0 {min(t_sleep, t_reset)}
 
@@ -40,8 +40,15 @@ xb7 ms_end vgnd vgnd vddl vddl ms_end_q sky130_fd_sc_hd__buf_1
 
 xcore vddl vdda vgnd vvdd iref det_en nl_on arm post_on ms_start ms_end artrise_core
 
+* domain clock gate on VDDL
+* clock_held = 1 holds the domain's clock low while wake is low, as the datasheet asks of a user;
+* otherwise the gate's enable sits at VDDL and the clock runs free in sleep
+ren1 wake clk_en {clock_held ? 1 : 1e12}
+ren2 vddl clk_en {clock_held ? 1e12 : 1}
+xcg clk clk_en vgnd vgnd vddl vddl dclk sky130_fd_sc_hd__and2_1
+
 * gated domain, released by ready; it starts discharged after a long sleep,
 * or part charged (vvdd_start) after a short one
-xdom vvdd vgnd clk ready prbs domain
+xdom vvdd vgnd dclk ready prbs domain
 .ic v(vvdd)={vvdd_start}
 

@@ -12,8 +12,8 @@ er2 rep_g2 0 xcore.vbp_nl 0 1
 er3 rep_g3 0 xcore.g3 0 1
 xrep rep_vddl rep_vvdd rep_g1 rep_g2 rep_g3 header_replica
 
-* run length, longer for a second wake after a sleep from ACTIVE
-.param t_stop=280e-9
+* run length; a second wake needs some 200 ns from its edge for 32 PRBS bits after ready
+.param t_stop={t_sleep < 1 ? max(280e-9, t_sleep + sleep_for + 200e-9) : 280e-9}
 .csparam t_stop={t_stop}
 
 .control

@@ -28,18 +28,24 @@ CROSSINGS = [
 
 # shortest bench of each block, by section: the signoff bench, the block, its fixed parameters and the rows
 # shown (None: those that hold without `at` values). The wake runs as a plain wake with no interruption, and
-# once more as a wake after a 3- and a 12-cycle sleep from ACTIVE, which finds VVDD charged.
+# once more as a wake after a 3- and a 12-cycle sleep from ACTIVE, which finds VVDD charged, and as a wake after
+# a 12-, 24- and 48-cycle sleep from ACTIVE with the domain's clock held low in sleep.
 PLAIN = ["--at", "t_sleep=1", "--at", "t_reset=1", "--at", "vvdd_start=0", "--at", "sleep_for=12e-9",
-         "--at", "t_stop=280e-9"]
+         "--at", "clock_held=0"]
 BENCHES = {
     "drop": ("drop", "header", [], None),
     "trip": ("trip", "detectors, references and bias", [], None),
     "sleep": ("sleep", "sleep path", [], None),
     "wake": ("wake", "drivers and domain", PLAIN, None),
     "rewake": ("wake", "wake after a sleep from ACTIVE",
-               ["--at", "t_sleep=108e-9", "--at", "sleep_for=12e-9,48e-9", "--at", "t_stop=340e-9",
+               ["--at", "t_sleep=108e-9", "--at", "sleep_for=12e-9,48e-9", "--at", "clock_held=0",
                 "--at", "t_reset=1", "--at", "vvdd_start=0"],
                ["rewake_dip", "rewake_vgnd", "rewake_vddl", "rewake_time", "rewake_woke"]),
+    "held_rewake": ("wake", "wake after a sleep from ACTIVE, the domain's clock held low in sleep",
+                    ["--at", "t_sleep=108e-9", "--at", "sleep_for=48e-9,96e-9,192e-9", "--at", "clock_held=1",
+                     "--at", "t_reset=1", "--at", "vvdd_start=0"],
+                    ["held_rewake_dip", "held_rewake_vgnd", "held_rewake_vddl", "held_rewake_time",
+                     "held_rewake_woke"]),
 }
 
 
