@@ -462,8 +462,8 @@ and both detector outputs pass a two-flop synchroniser, so a step ends two to th
      - ready
      - Leaves on
    * - SLEEP
-     - 1 for the tail after wake falls (2 cycles, or 12 after POST_BOOST or ACTIVE), then 0
-     - 1 for the first 10 cycles of the tail after POST_BOOST or ACTIVE, then 0
+     - 1 for the tail after wake falls (2 cycles, or 38 after POST_BOOST or ACTIVE), then 0
+     - 1 for the first 36 cycles of the tail after POST_BOOST or ACTIVE, then 0
      - 0
      - 0
      - 0
@@ -498,9 +498,11 @@ and both detector outputs pass a two-flop synchroniser, so a step ends two to th
      - wake low
 
 A low wake in any step takes the sequencer back to SLEEP, where det_en stays high for two more cycles so that the
-segments ramp off on a live bias. A sleep from POST_BOOST or ACTIVE first turns M2 back on for ten cycles, while
+segments ramp off on a live bias. A sleep from POST_BOOST or ACTIVE first turns M2 back on for 36 cycles, while
 M3's gate rises. The part of that swing after M3 stops conducting couples charge through M3's overlap into VVDD,
-and M2 returns it to VDDL, so that a wake soon after finds VVDD at VDDL and not above it. The timeout flag is
+and M2 returns it to VDDL. The 36 cycles (148 ns from the sleep to nl_on falling) outlast the gate's rise to
+within 20 mV of VDDL at ss, -40 C, 1.62 V (137 ns). M2's own park and the detectors' turn-off still leave VVDD
+5 to 7 mV above VDDL when the domain's clock is held in sleep. The timeout flag is
 cleared at the start of each wake and set when PRE_BOOST or NOISE_LIMIT ends on its count. At 250 MHz the counts are 40 ns for PRE_BOOST and 48 ns for NOISE_LIMIT, well past
 the detectors' trips at every corner. A wake that ends on both counts enters ACTIVE after 25 cycles (100 ns).
 

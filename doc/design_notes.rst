@@ -680,3 +680,22 @@ bench, which ended 45 ns after post_on fell. The rising fit then took its dead-b
 the model's M3 gate fell by 0.6 V in 0.25 ns at post_on and the model read 74 mV of VGND at ss against 14.6 mV on
 the transistors (409%). The driver bench now runs to 300 ns, and the model reads 7.0, 4.9 and 13.9% from the
 transistors at tt, ss and ff (``signoff sim`` of the model bench at each corner, db29e3c's tree).
+
+A wake after a long sleep with the domain's clock held found VVDD lifted
+------------------------------------------------------------------------
+
+With the domain's clock held low while wake is low (clock_held = 1 in the wake bench), a wake after a 48-cycle
+sleep from ACTIVE dipped VVDD by 24.7, 21.2 and 28.8 mV at tt, ss and ff, read from its own edge (``signoff sim``
+at 6ce4d43, sleep_for = 192e-9). The ten-cycle hold let M2 park about 44 ns after the sleep, when M3's gate had
+only reached 0.8 V at tt. The rest of that gate's rise, and M2's own park, coupled charge into a VVDD that nothing
+held, so VVDD stayed 15 mV above VDDL at tt and 17 mV at ff until the wake, where M2 drained it and M3's falling
+gate pulled VVDD lower still. The rows with the free-running bench clock had passed because the domain's clock
+buffer discharges VVDD in sleep.
+
+M2 is now held for 36 cycles, so nl_on falls 148 ns after the sleep. In scratch runs at 6ce4d43 with extra probes,
+M3's gate came within 20 mV of VDDL 95 ns after the sleep at tt, 81 ns at ff and 137 ns at ss, -40 C, 1.62 V, the
+slowest case of those run (111 ns at fs and 122 ns at ss, 85 C, 1.62 V). The 48-cycle case now reads 15.3, 12.2
+and 18.0 mV at tt, ss and ff, and 17.5 mV at ff and 18.0 mV at sf, -40 C, 1.98 V (``signoff sim`` with the
+crossing corners). What is left of the lift, 5.4 mV at tt and 6.6 mV at ff, comes after M3 is off: M2's channel
+charge as it parks, and the detectors' turn-off two cycles later. A wake within the hold, as after 12 or 24
+cycles, finds M2 still on and reads 13.5 and 12.2 mV at ff.

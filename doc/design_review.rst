@@ -244,6 +244,12 @@ row held. These are the cases found against the second release's plan, and what 
      - high
      - M2 is held ten sleep cycles, M3's limiters are slower and POST_BOOST lasts three cycles.
      - sleep_in_step_dip and rewake_* (CI run at 963d3a8).
+   * - C6
+     - With the domain's clock held in sleep, a sleep longer than the hold left VVDD 17 mV above VDDL, and the next
+       wake dipped 28.8 mV at ff.
+     - high
+     - M2 is held 36 cycles, until M3's gate reaches VDDL at ss.
+     - held_rewake_* (CI run at CIRUN).
 
 Runs that exist
 ---------------

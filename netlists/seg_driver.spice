@@ -66,8 +66,9 @@ xc1 VDDL g1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=5 l=3.5 ad=1.45 as=1.45 pd=10.58
 * About 5 pF of gate at 2500 um. Before M3 conducts, every step of its gate couples charge through
 * M3's overlap into VVDD, which only M2 holds then, so both limiters are slow: 2/1 takes the gate to
 * 0.15 V in about 20 ns at ss, and the dip that the pull-down makes on a VVDD that is already up
-* follows its current. 4/1 lifts the gate over some 60 ns at tt, and the sequencer keeps M2 on for
-* ten cycles of it, so the charge returns to VDDL and M3's reverse current stays small.
+* follows its current. 4/1 brings the gate within 20 mV of VDDL 95 ns after a sleep at tt and 137 ns
+* at ss, -40 C, and the sequencer keeps M2 on for the first 148 ns, so the charge returns to VDDL and
+* M3's reverse current stays small.
 xi1 post_b post_on VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2 post_b post_on VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xi3 post_c post_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,8 +5,8 @@
 // synchronised detector or on a cycle count that also raises timeout. Every
 // output is a flop, and a sleep keeps det_en for two more cycles so that the
 // segments ramp off on a live bias. A sleep from POST_BOOST or ACTIVE first
-// keeps M2 on for ten cycles while M3's gate rises, so that the charge M3's
-// gate couples into VVDD returns to VDDL.
+// keeps M2 on for 36 cycles, until M3's gate has reached VDDL at the slowest
+// corner, so that the charge M3's gate couples into VVDD returns to VDDL.
 // The count is one-hot, because a binary count's compare and borrow chain
 // left no room for the next-state decode at 250 MHz at the slow corner.
 
@@ -26,18 +26,19 @@ module artrise_fsm (
 
     // Step lengths in cycles, counted from entry
     localparam int SLEEP_TAIL_CYCLES  = 2;
-    localparam int M2_HOLD_CYCLES     = 10;
+    localparam int M2_HOLD_CYCLES     = 36;
     localparam int PRE_BOOST_CYCLES   = 10;
     localparam int NOISE_LIMIT_CYCLES = 12;
     localparam int POST_BOOST_CYCLES  = 3;
-    localparam int LONGEST_STEP       = 12;
+    localparam int HELD_TAIL_CYCLES   = M2_HOLD_CYCLES + SLEEP_TAIL_CYCLES;
+    localparam int LONGEST_STEP       = HELD_TAIL_CYCLES;
 
     // One-hot count, bit n set while n cycles remain
     typedef logic [LONGEST_STEP:0] count_t;
 
     localparam count_t COUNT_DONE        = count_t'(1);
     localparam count_t SLEEP_TAIL_COUNT  = count_t'(1) << SLEEP_TAIL_CYCLES;
-    localparam count_t HELD_TAIL_COUNT   = count_t'(1) << (M2_HOLD_CYCLES + SLEEP_TAIL_CYCLES);
+    localparam count_t HELD_TAIL_COUNT   = count_t'(1) << HELD_TAIL_CYCLES;
     localparam count_t PRE_BOOST_COUNT   = count_t'(1) << PRE_BOOST_CYCLES;
     localparam count_t NOISE_LIMIT_COUNT = count_t'(1) << NOISE_LIMIT_CYCLES;
     localparam count_t POST_BOOST_COUNT  = count_t'(1) << POST_BOOST_CYCLES;
@@ -163,7 +164,7 @@ module artrise_fsm (
         case (state)
             SLEEP: begin
                 det_en_next = tail_wake || !(remaining[0] || remaining[1]);
-                nl_on_next  = tail_wake || |remaining[LONGEST_STEP:SLEEP_TAIL_CYCLES + 2];
+                nl_on_next  = tail_wake || |remaining[HELD_TAIL_CYCLES:SLEEP_TAIL_CYCLES + 2];
             end
             PRE_BOOST, NOISE_LIMIT: begin
                 det_en_next = 1'b1;

@@ -21,7 +21,7 @@ module artrise_fsm_tb;
     localparam int NOISE_LIMIT_CYCLES = 12;
     localparam int POST_BOOST_CYCLES  = 3;
     localparam int SLEEP_TAIL_CYCLES  = 2;
-    localparam int M2_HOLD_CYCLES     = 10;
+    localparam int M2_HOLD_CYCLES     = 36;
     localparam int HELD_TAIL_CYCLES   = M2_HOLD_CYCLES + SLEEP_TAIL_CYCLES;
     localparam int SYNC_EDGES         = 3;
     localparam int TRACE_CYCLES       = PRE_BOOST_CYCLES + NOISE_LIMIT_CYCLES + POST_BOOST_CYCLES + 3;
