@@ -41,7 +41,7 @@ xb7 ms_end vgnd vgnd vddl vddl ms_end_q sky130_fd_sc_hd__buf_1
 xcore vddl vdda vgnd vvdd iref det_en nl_on arm post_on ms_start ms_end artrise_core
 
 * domain clock gate on VDDL
-* clock_held = 1 holds the domain's clock low while wake is low, as the datasheet asks of a user;
+* clock_held = 1 holds the domain's clock low while wake is low, as a user holds its inputs in sleep;
 * otherwise the gate's enable sits at VDDL and the clock runs free in sleep
 ren1 wake clk_en {clock_held ? 1 : 1e12}
 ren2 vddl clk_en {clock_held ? 1e12 : 1}

@@ -568,9 +568,13 @@ Integration
   recharged from 10 uA at a wake. Its 10 uA is not part of the sleep current.
 - VDDA is the sense block's supply. Every bench ties it to VDDL at the macro's edge, and no other supply was run.
   M2's gate diode sits on VDDA while M2's source is VDDL, so the two must stay together.
-- The clock must run whenever wake may change, and for twelve cycles after wake falls. Only the sequencer's
-  registers see it in the core. In the wake bench the same clock also feeds the domain through a clock buffer on
-  VVDD, which keeps switching in sleep and slowly pulls VVDD down.
+- The clock must run whenever wake may change, and for 38 cycles after wake falls. Only the sequencer's
+  registers see it in the core. The domain's own clock, like its other inputs, should be held low while wake is
+  low (next item). The wake bench feeds the domain through an and2_1 on VDDL whose enable is wake
+  (clock_held = 1) or VDDL (clock_held = 0). Rows hold a second wake after 3 and 12 cycles of sleep with the
+  clock running and after 12, 24 and 48 cycles with it held. A running domain clock switches the domain's clock
+  buffer on VVDD in sleep and slowly pulls VVDD down. A held one leaves VVDD where the sleep tail left it, 5 to 7 mV
+  above VDDL.
 - ready is the domain's reset. The domain must not start until ready is high, and it must treat VVDD as lost once
   wake falls.
 - While the lane sleeps, its inputs must be held at VGND or isolated, because VVDD floats in sleep. It settles

@@ -132,7 +132,7 @@ the CI run above).
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | the whole lane (benches/lane.spice): board supply and ground behind the package model, the neighbour as a resistor of VDD / 10 mA (180 ohm at 1.8 V), iref from its own supply with 10 Mohm and 1 pF at the pin, clk, rst_n and wake through 50 ohm with 100 ps edges, the sequencer RTL in Icarus through d_cosim, every analog block as transistors and the PRBS domain; it starts asleep with VVDD at 0 V, wakes at 20 ns and runs 280 ns, or 340 ns with a second wake | woke, vgnd_pp_mv, vddl_pp_mv, wake_ns, vvdd_dip_mv, the same of the last wake where there are two (last_*), bias_ua, bias_peak_ua, hdr_didt_ma_ns, lane_didt_ma_ns, timeout, segment current rise and fall times, m2_settle_ns, vvdd_at_m1_off_mv, i1_at_ref2_ua |
+| wake | the whole lane (benches/lane.spice): board supply and ground behind the package model, the neighbour as a resistor of VDD / 10 mA (180 ohm at 1.8 V), iref from its own supply with 10 Mohm and 1 pF at the pin, clk, rst_n and wake through 50 ohm with 100 ps edges, the sequencer RTL in Icarus through d_cosim, every analog block as transistors and the PRBS domain, clocked through an and2_1 on VDDL that holds its clock low while wake is low when clock_held = 1; it starts asleep with VVDD at 0 V, wakes at 20 ns and runs 280 ns, or to 200 ns past a second wake's edge | woke, vgnd_pp_mv, vddl_pp_mv, wake_ns, vvdd_dip_mv, the same of the last wake where there are two (last_*), bias_ua, bias_peak_ua, hdr_didt_ma_ns, lane_didt_ma_ns, timeout, segment current rise and fall times, m2_settle_ns, vvdd_at_m1_off_mv, i1_at_ref2_ua |
 | drop | ACTIVE control levels held for 2 us through the sequencer's output buffers, 10 mA beside the domain | drop_mv, g3_drift_mv |
 | sleep | SLEEP control levels through the same buffers, VVDD pulled to VGND through 1 kohm, current averaged over the last 200 ns of a 1 us transient | sleep_ua, sleep_vdda_ua |
 | trip | the sense block (bias, references, both detectors) with VVDD swept by a 1 V/us triangle, then a 0.1 V/ns ramp; headroom is read from copies of the pair and loads on the labelled node voltages, because extraction renames the devices | ms_start_mv, ms_end_mv, trip_gap_mv, hysteresis_mv, headroom_mv, bias_settle_ns, delay_start_ns, delay_end_ns |
@@ -144,8 +144,8 @@ the CI run above).
 
 The wake bench also runs the mode changes as own rows: wake dropped for 12 ns at 30, 52, 56 and 60 ns, rst_n asserted
 for 8 ns at the same times, wakes that find VVDD at 0.8 V and 1.5 V, and a second wake after a sleep from ACTIVE
-(wake low at 108 ns, 37 to 42 ns after ready, for 3 or 12 cycles), whose rail rows, wake time and PRBS are read
-from its own edge. The dip of the wakes with wake dropped is read over the whole sequence; no row holds the dip of
+(wake low at 108 ns, 37 to 42 ns after ready, for 3 or 12 cycles with the domain's clock running, and for 12, 24
+or 48 cycles with it held low in sleep), whose rail rows, wake time and PRBS are read from its own edge. The dip of the wakes with wake dropped is read over the whole sequence; no row holds the dip of
 the wakes with rst_n asserted, which reaches 23.9 mV at ff in that run (doc/design_notes.rst). It prints which step each interruption
 hit (interrupted_step). In the run above, 30 ns hit PRE_BOOST at every corner; at tt and ff 52 ns hit NOISE_LIMIT
 and 56 and 60 ns POST_BOOST, and at ss 52 ns hit PRE_BOOST, 56 ns NOISE_LIMIT and 60 ns POST_BOOST. The drop and sleep benches drive the sequencer's output levels from sources rather than
