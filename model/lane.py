@@ -55,7 +55,9 @@ def run_transistors(corner):
     folder = corner.folder / "transistors"
     folder.mkdir(parents=True, exist_ok=True)
     link_sequencer(folder)
-    text = spice.compose(spice.ROOT / "benches" / "wake.sp", [corner.header, corner.netlist],
+    # the domain's clock gate of the wake bench
+    gate = spice.kit_cells(["sky130_fd_sc_hd__and2_1"], folder / "kit_cells.spice")
+    text = spice.compose(spice.ROOT / "benches" / "wake.sp", [corner.header, corner.netlist, gate],
                          {"$ROOT/build/artrise_cosim.vvp": "./sequencer.vvp"})
     path, = spice.run(text, folder, "wake", ["wake.dat"])
     return rail_figures(read_table(path), corner.vdd)

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI_DIR = ROOT / "build" / "va"
 OSDI_MODULES = ("segment", "detector", "ramp", "start_latch", "bias_load", "domain_load")
 SEQUENCER = ROOT / "build" / "artrise_cosim.vvp"
+KIT_CELLS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 
 class SimulationError(RuntimeError):
@@ -33,6 +34,27 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
+
+
+def kit_cells(names, path, environ=None):
+    """Writes the named standard cells from the kit's library to path and returns it. signoff's netlist of
+    the corner holds only the cells that the configuration's netlists use, not those that a bench adds."""
+    environ = os.environ if environ is None else environ
+    if not environ.get("PDK_ROOT"):
+        raise SimulationError("not set: PDK_ROOT")
+    library = Path(environ["PDK_ROOT"]) / KIT_CELLS
+    if not library.is_file():
+        raise SimulationError(f"missing {library}")
+    text = library.read_text()
+    cells = []
+    for name in names:
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+        if match is None:
+            raise SimulationError(f"{library}: no subcircuit {name}")
+        cells.append(match.group(0))
+    path = Path(path)
+    path.write_text("\n\n".join(cells) + "\n")
+    return path
 
 
 def inline(text, depth=0):

@@ -103,3 +103,28 @@ def test_pin_capacitance_from_a_known_charge():
     voltage = np.clip((t - 5e-9) / 0.5e-9, 0, 1) * 1.8
     current = 25e-15 * np.gradient(voltage, t)
     assert blocks.pin_capacitance(t, voltage, current, 1.8) == pytest.approx(25e-15, rel=0.01)
+
+
+def fake_kit(tmp_path, text):
+    library = tmp_path / spice.KIT_CELLS
+    library.parent.mkdir(parents=True)
+    library.write_text(text)
+    return {"PDK_ROOT": str(tmp_path)}
+
+
+def test_kit_cells_copies_only_the_named_cell(tmp_path):
+    environ = fake_kit(tmp_path, "* lib\n.subckt sky130_fd_sc_hd__and2_1x A X\nR1 A X 2\n.ends\n\n"
+                                 ".subckt sky130_fd_sc_hd__and2_1 A B X\nR1 A X 1\n.ends\n"
+                                 ".subckt sky130_fd_sc_hd__buf_1 A X\nR1 A X 3\n.ends\n")
+    path = spice.kit_cells(["sky130_fd_sc_hd__and2_1"], tmp_path / "cells.spice", environ)
+    assert path.read_text() == ".subckt sky130_fd_sc_hd__and2_1 A B X\nR1 A X 1\n.ends\n"
+
+
+def test_kit_cells_fail_on_a_missing_cell_or_kit(tmp_path):
+    environ = fake_kit(tmp_path, ".subckt sky130_fd_sc_hd__buf_1 A X\nR1 A X 3\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        spice.kit_cells(["sky130_fd_sc_hd__and2_1"], tmp_path / "cells.spice", environ)
+    with pytest.raises(spice.SimulationError):
+        spice.kit_cells(["sky130_fd_sc_hd__buf_1"], tmp_path / "cells.spice", {})
+    with pytest.raises(spice.SimulationError):
+        spice.kit_cells(["sky130_fd_sc_hd__buf_1"], tmp_path / "cells.spice", {"PDK_ROOT": str(tmp_path / "nokit")})
