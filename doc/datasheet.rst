@@ -107,7 +107,7 @@ Results
 -------
 
 Every figure in this table comes from one run of ``.ci/run`` (``make test``, which runs ``signoff run`` on each
-configuration) on a clean clone of commit 963d3a8 with an empty HOME, on 2026-12-25. In the whole circuit the
+configuration) on a clean clone of commit 41a6ccb with an empty HOME, on 2026-12-25. In the whole circuit the
 header, the segment driver, cmp_hyst, ref_start and ref_end ran extracted from their layouts, the bias as its
 schematic and the domain as kit cells from their schematics. Worst is the worst value over tt, ss and ff where
 the row applies. Margin is the distance to the limit as a share of the limit, or in the row's unit where the
@@ -130,27 +130,27 @@ limit is zero. The goals gate nothing.
      - all drawn blocks extracted but the bias
    * - VGND peak-to-peak during wake-up
      - at most 90 mV
-     - 21.5 mV
+     - 20.5 mV
      - ff
-     - 76%
+     - 77%
      - all drawn blocks extracted but the bias
    * - VGND peak-to-peak, 20 mismatch seeds at tt
      - at most 90 mV
-     - 14.7 mV
+     - 13.6 mV
      - tt
-     - 84%
+     - 85%
      - all drawn blocks extracted but the bias
    * - VGND peak-to-peak, stretch row
      - at most 50 mV
-     - 21.5 mV
+     - 20.5 mV
      - ff
-     - 57%
+     - 59%
      - all drawn blocks extracted but the bias
    * - VDDL peak-to-peak during wake-up
      - at most 150 mV
-     - 17.6 mV
+     - 15.7 mV
      - ff
-     - 88%
+     - 90%
      - all drawn blocks extracted but the bias
    * - Wake edge to ready, VVDD within 5%
      - at most 60 ns
@@ -160,21 +160,27 @@ limit is zero. The goals gate nothing.
      - all drawn blocks extracted but the bias
    * - VVDD dip during wake-up
      - at most 20 mV
-     - 11.8 mV
+     - 12.1 mV
      - ff
-     - 41%
+     - 39%
      - all drawn blocks extracted but the bias
    * - VVDD dip over a wake interrupted by a 12 ns sleep, whole sequence (own row)
      - at most 20 mV
-     - 18.3 mV
+     - 18.4 mV
      - ff, sleep at 60 ns
      - 8%
      - all drawn blocks extracted but the bias
    * - VVDD dip of a wake after a sleep from ACTIVE, from its own edge (own row)
      - at most 20 mV
-     - 13.8 mV
-     - ff, 12-cycle sleep
-     - 31%
+     - 13.4 mV
+     - ff, 3-cycle sleep
+     - 33%
+     - all drawn blocks extracted but the bias
+   * - The same with the domain's clock held low in sleep (own row)
+     - at most 20 mV
+     - 18.0 mV
+     - ff, 48-cycle sleep
+     - 10%
      - all drawn blocks extracted but the bias
    * - Header drop at 10 mA
      - at most 36 mV
@@ -220,19 +226,19 @@ limit is zero. The goals gate nothing.
      - all drawn blocks extracted but the bias
    * - Model VGND peak-to-peak against the transistors
      - at most 25%
-     - 13.9%
-     - ff
-     - 11.1 points
+     - 17.1%
+     - tt
+     - 7.9 points
      - model against the transistors as above
    * - Goal: VGND peak-to-peak
      - at most 15 mV
-     - 21.5 mV
+     - 20.5 mV
      - ff
      - missed (goal)
      - all drawn blocks extracted but the bias
    * - Goal: lane current slope
      - at most 0.5 mA/ns
-     - 1.16 mA/ns
+     - 1.13 mA/ns
      - ff
      - missed (goal)
      - all drawn blocks extracted but the bias
@@ -256,15 +262,15 @@ limit is zero. The goals gate nothing.
      - routed sequencer
    * - Setup slack, slow corner, 5% derate
      - at least 0 ns
-     - 0.135 ns
+     - 0.125 ns
      - ss, 1.60 V, -40 C
-     - 0.135 ns
+     - 0.125 ns
      - routed sequencer with its parasitics
    * - Hold slack, slow corner, 5% derate
      - at least 0 ns
-     - 0.171 ns
+     - 0.347 ns
      - ss, 1.60 V, -40 C
-     - 0.171 ns
+     - 0.347 ns
      - routed sequencer with its parasitics
    * - Setup slack, fast corner, 5% derate
      - at least 0 ns
@@ -274,31 +280,34 @@ limit is zero. The goals gate nothing.
      - routed sequencer with its parasitics
    * - Hold slack, fast corner, 5% derate
      - at least 0 ns
-     - 0.097 ns
+     - 0.115 ns
      - ff, 1.95 V, -40 C
-     - 0.097 ns
+     - 0.115 ns
      - routed sequencer with its parasitics
 
 The bias row holds the mean VDDA current from the wake edge to ready. Its largest 5 ns mean is 217 uA at ff. In
-the same run VGND reads 14.1, 14.6 and 21.5 mV at tt, ss and ff, and the lane's current slope (header and VDDA
-current smoothed over 0.5 ns) 0.76, 0.72 and 1.16 mA/ns. M1 carries at most 15.9 uA when VVDD crosses REF2 (ss)
-and at most 40.4 uA over 20 seeds at tt, against the project's 50 uA, and M2 settles within 3.74 ns of det_en at
+the same run VGND reads 12.9, 12.9 and 20.5 mV at tt, ss and ff, and the lane's current slope (header and VDDA
+current smoothed over 0.5 ns) 0.76, 0.73 and 1.13 mA/ns. M1 carries at most 15.6 uA when VVDD crosses REF2 (ss)
+and at most 45.1 uA over 20 seeds at tt, against the project's 50 uA, and M2 settles within 3.71 ns of det_en at
 ss against 4 ns. Every bias branch settles within 2.27 ns of det_en (ff) against 3 ns. The detectors' hysteresis
 is 35.9 to 45.8 mV at the corners and at least 30.3 mV over 20 seeds at ss.
 
 The wakes interrupted by wake dropped for 12 ns or by rst_n asserted for 8 ns, at 30, 52, 56 and 60 ns after the
-run's start, and the wakes that find VVDD at 0.8 or 1.5 V, keep VGND within 29.9 mV and VDDL within 32.0 mV, and
+run's start, and the wakes that find VVDD at 0.8 or 1.5 V, keep VGND within 30.0 mV and VDDL within 30.8 mV, and
 every one of them wakes the domain. Those are the only times run. A reset earlier in PRE_BOOST reads higher:
 rst_n asserted for 8 ns at 26.5 ns read 35.9 mV of VGND and 38.9 mV of VDDL at tt (scratch run at fff9a65). With
-wake dropped, the dip over the whole sequence stays within 18.3 mV (ff, 60 ns). With rst_n asserted, every
+wake dropped, the dip over the whole sequence stays within 18.4 mV (ff, 60 ns). With rst_n asserted, every
 enable drops at once and the domain's clock discharges VVDD until the wake resumes, so the dip over the sequence
-reaches 23.9 mV at ff, which no row holds (doc/design_notes.rst). A second wake after a sleep from ACTIVE of 3 or
-12 cycles, read from its own edge, dips VVDD by 13.8 mV at worst (ff) and takes 26.6 ns, and 14.2 mV at worst
-over the crossings in doc/crossings.rst (sf, -40 C, 1.98 V).
+reaches 23.5 mV at ff, which no row holds (doc/design_notes.rst). A second wake after a sleep from ACTIVE of 3 or
+12 cycles with the domain's clock running, read from its own edge, dips VVDD by 13.4 mV at worst (ff) and takes
+26.6 ns, and 12.4 mV at worst over the crossings in doc/crossings.rst (sf, -40 C, 1.98 V). With the domain's clock
+held low in sleep, a second wake after 12, 24 or 48 cycles dips VVDD by 18.0 mV at worst (ff, 48 cycles) and
+takes 30.6 ns, and 18.0 mV over the crossings (sf, -40 C, 1.98 V). After a sleep longer than the 36-cycle hold,
+VVDD starts 5 to 7 mV above VDDL, which is most of the difference.
 
 Two of the project's own budgets are missed and listed in signoff/pending as out of reach. M2's current rises
-from 10% to 90% in 2.15 ns at worst (ss) and M3's in 2.32 ns (ss), against 3 ns, after four and three recorded
-attempts (doc/attempts/). The VGND row, which those budgets protect, holds with 76% margin.
+from 10% to 90% in 2.12 ns at worst (ss) and M3's in 2.11 ns (ss), against 3 ns, after four and three recorded
+attempts (doc/attempts/). The VGND row, which those budgets protect, holds with 77% margin.
 
 The drawn header passes its own configuration (signoff/header.toml), the header with the drawn segment driver
 signoff/power_path.toml, and the drawn detectors, references and bias signoff/detectors.toml, each with SIGNOFF
@@ -311,7 +320,7 @@ Main curves
 
 A plain wake at tt, ss and ff on the transistors, with the header, the segment driver and the detectors
 extracted and the bias as its schematic, from ``make wake-corners`` (the wake bench through ``signoff sim`` at
-each corner's own temperature) at commit 9d4fb32, whose circuit is this release's. M2 starts the wake within about
+each corner's own temperature) at commit 41a6ccb, whose circuit is this release's. M2 starts the wake within about
 1 ns of det_en: three charge-sharing steps carry its gate across the dead band and the diode's sinks then switch
 on along the ramp line. M1 adds its ramped current once arm rises and is off again before VVDD reaches MS_END,
 and M3 takes over in POST_BOOST. The largest VGND event is M2's turn-on. The steady ripple after the wake is the
@@ -321,8 +330,9 @@ PRBS domain switching at 250 MHz.
 
 Artrise against an abrupt header (M3 alone, its gate switched by one strong inverter) and against a single
 header (M3 alone, its gate ramped by a weak driver sized for Artrise's worst wake time, 50.6 ns at ss), on the
-same package, neighbour, clock and domain, from ``make compare`` at commit f36ab81 (doc/compare.rst; this
-release's circuit):
+same package, neighbour, clock and domain, from ``make compare`` at commit f36ab81 (doc/compare.rst). That was
+before the sleep tail's hold went from ten to 36 cycles, which a plain wake never reaches, and before the wake
+bench gained its clock gate, which moved the plain wake's VGND by up to 1.7 mV (CI runs at 963d3a8 and 41a6ccb):
 
 .. list-table::
    :header-rows: 1
@@ -502,7 +512,7 @@ segments ramp off on a live bias. A sleep from POST_BOOST or ACTIVE first turns 
 M3's gate rises. The part of that swing after M3 stops conducting couples charge through M3's overlap into VVDD,
 and M2 returns it to VDDL. The 36 cycles (148 ns from the sleep to nl_on falling) outlast the gate's rise to
 within 20 mV of VDDL at ss, -40 C, 1.62 V (137 ns). M2's own park and the detectors' turn-off still leave VVDD
-5 to 7 mV above VDDL when the domain's clock is held in sleep. The timeout flag is
+5 to 7 mV above VDDL when the domain's clock is held in sleep (scratch runs at 32f03ca at tt and ff). The timeout flag is
 cleared at the start of each wake and set when PRE_BOOST or NOISE_LIMIT ends on its count. At 250 MHz the counts are 40 ns for PRE_BOOST and 48 ns for NOISE_LIMIT, well past
 the detectors' trips at every corner. A wake that ends on both counts enters ACTIVE after 25 cycles (100 ns).
 
@@ -590,8 +600,8 @@ Not run
 The following was not run, or runs only in part:
 
 - The sf and fs corners and the crossings of supply and temperature run only in ``make crossings``
-  (doc/crossings.rst, at fff9a65), outside CI. At fs, 85 C the MS_START tail leaves saturation (headroom -21.4
-  and -12.2 mV) and M1 still carries 74.9 uA at REF2 at 1.62 V, and at ff and sf, -40 C, 1.62 V the bias settles
+  (doc/crossings.rst, at d879065), outside CI. At fs, 85 C the MS_START tail leaves saturation (headroom -21.4
+  and -12.2 mV) and M1 still carries 75.1 uA at REF2 at 1.62 V, and at ff and sf, -40 C, 1.62 V the bias settles
   in 3.14 and 3.42 ns against 3 ns; all stay open in signoff/pending.
 - The bias is drawn and runs extracted in signoff/detectors.toml, but the whole circuit runs it as its
   schematic: drawn, its M2 gate group took m2_settle to 6.4 ns at ss, and a faster drawing (commit 9c9f1e4) met

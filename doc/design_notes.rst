@@ -696,6 +696,6 @@ M2 is now held for 36 cycles, so nl_on falls 148 ns after the sleep. In scratch 
 M3's gate came within 20 mV of VDDL 95 ns after the sleep at tt, 81 ns at ff and 137 ns at ss, -40 C, 1.62 V, the
 slowest case of those run (111 ns at fs and 122 ns at ss, 85 C, 1.62 V). The 48-cycle case now reads 15.3, 12.2
 and 18.0 mV at tt, ss and ff, and 17.5 mV at ff and 18.0 mV at sf, -40 C, 1.98 V (``signoff sim`` with the
-crossing corners). What is left of the lift, 5.4 mV at tt and 6.6 mV at ff, comes after M3 is off: M2's channel
-charge as it parks, and the detectors' turn-off two cycles later. A wake within the hold, as after 12 or 24
+crossing corners). What is left of the lift, 5.4 mV at tt and 6.6 mV at ff in scratch runs at 32f03ca, comes
+after M3 is off: M2's channel charge as it parks, and the detectors' turn-off two cycles later. A wake within the hold, as after 12 or 24
 cycles, finds M2 still on and reads 13.5 and 12.2 mV at ff.

@@ -243,13 +243,13 @@ row held. These are the cases found against the second release's plan, and what 
      - M3's gate couples charge into VVDD while M2 is parked. A wake that found VVDD charged dipped 27.5 mV at ff.
      - high
      - M2 is held ten sleep cycles, M3's limiters are slower and POST_BOOST lasts three cycles.
-     - sleep_in_step_dip and rewake_* (CI run at 963d3a8).
+     - sleep_in_step_dip and rewake_* (CI runs at 963d3a8 and 41a6ccb).
    * - C6
      - With the domain's clock held in sleep, a sleep longer than the hold left VVDD 17 mV above VDDL, and the next
        wake dipped 28.8 mV at ff.
      - high
      - M2 is held 36 cycles, until M3's gate reaches VDDL at ss.
-     - held_rewake_* (CI run at CIRUN).
+     - held_rewake_* (CI run at 41a6ccb).
 
 Runs that exist
 ---------------

@@ -36,7 +36,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins, operating conditi
 margins and sources, the main curves, the layouts, the sequencer and the integration notes.
 
 Every figure below comes from one run of `.ci/run` (which calls `make test`, and so `signoff run` on each
-configuration) on a clean clone at commit 963d3a8 on 2026-12-25, with an empty HOME. It took 26 min 37 s on 8
+configuration) on a clean clone at commit 41a6ccb on 2026-12-25, with an empty HOME. It took 27 min 22 s on 8
 cores. In that run the header, the segment driver,
 cmp_hyst, ref_start and ref_end are simulated extracted from their layouts in the whole circuit. The bias is drawn
 and runs extracted in signoff/detectors.toml, but the whole circuit runs it as its schematic (see below), and the
@@ -47,13 +47,14 @@ row applies.
 | Row | Limit | Worst | Where | Blocks | Status |
 |---|---|---|---|---|---|
 | domain wakes, VVDD within 5%, PRBS correct | 1 | 1 | every corner | all drawn blocks extracted but the bias | met |
-| VGND peak-to-peak during wake-up | at most 90 mV | 21.5 mV | ff | all drawn blocks extracted but the bias | met |
-| VGND peak-to-peak, 20 mismatch seeds | at most 90 mV | 14.7 mV | tt | all drawn blocks extracted but the bias | met |
-| VDDL peak-to-peak during wake-up | at most 150 mV | 17.6 mV | ff | all drawn blocks extracted but the bias | met |
+| VGND peak-to-peak during wake-up | at most 90 mV | 20.5 mV | ff | all drawn blocks extracted but the bias | met |
+| VGND peak-to-peak, 20 mismatch seeds | at most 90 mV | 13.6 mV | tt | all drawn blocks extracted but the bias | met |
+| VDDL peak-to-peak during wake-up | at most 150 mV | 15.7 mV | ff | all drawn blocks extracted but the bias | met |
 | wake edge to ready, VVDD within 5% | at most 60 ns | 50.6 ns | ss | all drawn blocks extracted but the bias | met |
-| VVDD dip during wake-up | at most 20 mV | 11.8 mV | ff | all drawn blocks extracted but the bias | met |
-| VVDD dip over a wake interrupted by a 12 ns sleep (own row sleep_in_step_dip) | at most 20 mV | 18.3 mV | ff, sleep at 60 ns | all drawn blocks extracted but the bias | met |
-| VVDD dip of a wake after a sleep from ACTIVE, from its own edge (own row rewake_dip) | at most 20 mV | 13.8 mV | ff, 12-cycle sleep | all drawn blocks extracted but the bias | met |
+| VVDD dip during wake-up | at most 20 mV | 12.1 mV | ff | all drawn blocks extracted but the bias | met |
+| VVDD dip over a wake interrupted by a 12 ns sleep (own row sleep_in_step_dip) | at most 20 mV | 18.4 mV | ff, sleep at 60 ns | all drawn blocks extracted but the bias | met |
+| VVDD dip of a wake after a sleep from ACTIVE, from its own edge (own row rewake_dip) | at most 20 mV | 13.4 mV | ff, 3-cycle sleep | all drawn blocks extracted but the bias | met |
+| the same with the domain's clock held low in sleep (own row held_rewake_dip) | at most 20 mV | 18.0 mV | ff, 48-cycle sleep | all drawn blocks extracted but the bias | met |
 | header drop at 10 mA | at most 36 mV | 28.0 mV | ss | all drawn blocks extracted but the bias | met |
 | header drop, header alone (signoff/header.toml) | at most 36 mV | 28.0 mV | ss | extracted | SIGNOFF PASS |
 | header drop, header held by the drawn segment driver (signoff/power_path.toml) | at most 36 mV | 28.0 mV | ss | extracted | SIGNOFF PASS |
@@ -62,23 +63,23 @@ row applies.
 | MS_END above MS_START | at least 100 mV | 168.5 mV | ss | all drawn blocks extracted but the bias | met |
 | MS_END above MS_START, bias drawn (signoff/detectors.toml) | at least 100 mV | 166.8 mV | ss | detectors, references and bias extracted | SIGNOFF PASS |
 | MS_END above MS_START, 20 mismatch seeds | at least 100 mV | 136.2 mV | ss | all drawn blocks extracted but the bias | met |
-| VGND peak-to-peak, stretch | at most 50 mV | 21.5 mV | ff | all drawn blocks extracted but the bias | met (stretch) |
-| model VGND peak-to-peak against the extracted transistors | at most 25% | 13.9% | ff | Verilog-A model; transistors as in the rows above | met |
+| VGND peak-to-peak, stretch | at most 50 mV | 20.5 mV | ff | all drawn blocks extracted but the bias | met (stretch) |
+| model VGND peak-to-peak against the extracted transistors | at most 25% | 17.1% | tt | Verilog-A model; transistors as in the rows above | met |
 | sequencer testbench failures | 0 | 0 | RTL | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | RTL | | met |
 | sequencer route violations (stock flow) | 0 | 0 | sky130hd | routed | met |
-| setup and hold slack at slow, 5% derate | at least 0 ns | 0.135 and 0.171 ns | ss, 1.60 V, -40 C | routed, with parasitics | met |
-| setup and hold slack at fast, 5% derate | at least 0 ns | 1.303 and 0.097 ns | ff, 1.95 V, -40 C | routed, with parasitics | met |
-| goal: VGND peak-to-peak | at most 15 mV | 21.5 mV | ff | all drawn blocks extracted but the bias | missed (goal) |
-| goal: lane current slope (lane_didt_ma_ns) | at most 0.5 mA/ns | 1.16 mA/ns | ff | all drawn blocks extracted but the bias | missed (goal) |
+| setup and hold slack at slow, 5% derate | at least 0 ns | 0.125 and 0.347 ns | ss, 1.60 V, -40 C | routed, with parasitics | met |
+| setup and hold slack at fast, 5% derate | at least 0 ns | 1.303 and 0.115 ns | ff, 1.95 V, -40 C | routed, with parasitics | met |
+| goal: VGND peak-to-peak | at most 15 mV | 20.5 mV | ff | all drawn blocks extracted but the bias | missed (goal) |
+| goal: lane current slope (lane_didt_ma_ns) | at most 0.5 mA/ns | 1.13 mA/ns | ff | all drawn blocks extracted but the bias | missed (goal) |
 
-VGND reads 14.1, 14.6 and 21.5 mV at tt, ss and ff, and the lane's current slope (header and VDDA current
-smoothed over 0.5 ns) 0.76, 0.72 and 1.16 mA/ns, against the goals of 15 mV and 0.5 mA/ns, which gate nothing.
+VGND reads 12.9, 12.9 and 20.5 mV at tt, ss and ff, and the lane's current slope (header and VDDA current
+smoothed over 0.5 ns) 0.76, 0.73 and 1.13 mA/ns, against the goals of 15 mV and 0.5 mA/ns, which gate nothing.
 The bias_current row holds the mean VDDA current from the wake edge to ready; its largest 5 ns mean
-(bias_peak_ua) is 217 uA at ff. Of the project's own rows, M2 settles in 3.74 ns at ss against 4 ns, every bias
+(bias_peak_ua) is 217 uA at ff. Of the project's own rows, M2 settles in 3.71 ns at ss against 4 ns, every bias
 branch settles within 2.27 ns of det_en (ff) against 3 ns, the smaller hysteresis is 30.3 mV over 20 seeds at ss
-against 30 mV, and M1 carries at most 15.9 uA at REF2 (ss) and 40.4 uA over 20 seeds at tt against 50 uA. The
-current rise of M2 (2.15 ns, ss) and of M3 (2.32 ns, ss) stays under the 3 ns budget after four and three
+against 30 mV, and M1 carries at most 15.6 uA at REF2 (ss) and 45.1 uA over 20 seeds at tt against 50 uA. The
+current rise of M2 (2.12 ns, ss) and of M3 (2.11 ns, ss) stays under the 3 ns budget after four and three
 recorded attempts (doc/attempts/); both are listed as out of reach in signoff/pending with their reasons. All five
 planted faults (M3 at minimum length, the reset synchroniser cleared to its released level and the REF2 sink
 with four fingers in signoff/artrise.toml; ref_end without its deep n-well and a ramp-line sink finger of the
@@ -89,19 +90,18 @@ The bias is drawn (layout/bias.tcl) and passes DRC, LVS and the trip bench extra
 took m2_settle to 6.4 ns at ss in the whole circuit. A faster drawing (commit 9c9f1e4) met m2_settle but missed
 five other rows there, so the whole circuit keeps the bias's schematic; doc/design_notes.rst and the entry
 bias_extracted_in_whole_circuit in signoff/pending give the figures. The crossing runs (doc/crossings.rst, at
-fff9a65, the circuit of the CI run) meet every binding row but those listed in signoff/pending: the MS_START
+d879065, whose circuit is the CI run's) meet every binding row but those listed in signoff/pending: the MS_START
 tail's headroom and M1's hand-off at fs, 85 C, and the bias settling at ff and sf, -40 C, 1.62 V. There the wake
-after a sleep from ACTIVE dips VVDD by 14.2 mV at worst (sf, -40 C, 1.98 V) and the plain wake takes 50.6 ns at
-worst (sf, -40 C, 1.62 V).
+after a sleep from ACTIVE dips VVDD by 12.4 mV at worst with the domain's clock running and by 18.0 mV with it
+held low in sleep (both sf, -40 C, 1.98 V), and the plain wake takes 50.6 ns at worst (sf, -40 C, 1.62 V).
 
 ![VVDD, VGND and VDDL during a wake at typical](doc/wake_tt.png)
 
 The plot is what `make wake` draws from one extracted wake at tt (`signoff sim signoff/artrise.toml wake --corner tt`
-at 27 C with no interruption), from the record that `make wake-corners` wrote at commit 9d4fb32, whose circuit
-is the CI run's. VGND and VDDL are shown about their means. doc/wake_corners.png shows the same wake at tt, ss and ff with
+at 27 C with no interruption), from the record that `make wake-corners` wrote at commit 41a6ccb, the CI run's. VGND and VDDL are shown about their means. doc/wake_corners.png shows the same wake at tt, ss and ff with
 the segment currents.
 
-Beyond CI, `make compare` (at commit f36ab81, the circuit of the CI run) sets Artrise beside
+Beyond CI, `make compare` (at commit f36ab81, before the ten-cycle hold became 36 cycles and the wake bench's clock gate) sets Artrise beside
 an abrupt header and a single slow-ramp header (doc/compare.rst): the abrupt header bounces VGND 40 to 64 times as
 much, and the single ramp, sized for the same worst wake time, bounces VGND 1.2 to 1.9 times as much and dips
 VVDD by 23 to 28 mV against the 20 mV row. `make sweeps` runs the model over supply, temperature, neighbour
@@ -146,7 +146,7 @@ The wake bench also runs the mode changes as own rows: wake dropped for 12 ns at
 for 8 ns at the same times, wakes that find VVDD at 0.8 V and 1.5 V, and a second wake after a sleep from ACTIVE
 (wake low at 108 ns, 37 to 42 ns after ready, for 3 or 12 cycles with the domain's clock running, and for 12, 24
 or 48 cycles with it held low in sleep), whose rail rows, wake time and PRBS are read from its own edge. The dip of the wakes with wake dropped is read over the whole sequence; no row holds the dip of
-the wakes with rst_n asserted, which reaches 23.9 mV at ff in that run (doc/design_notes.rst). It prints which step each interruption
+the wakes with rst_n asserted, which reaches 23.5 mV at ff in that run (doc/design_notes.rst). It prints which step each interruption
 hit (interrupted_step). In the run above, 30 ns hit PRE_BOOST at every corner; at tt and ff 52 ns hit NOISE_LIMIT
 and 56 and 60 ns POST_BOOST, and at ss 52 ns hit PRE_BOOST, 56 ns NOISE_LIMIT and 60 ns POST_BOOST. The drop and sleep benches drive the sequencer's output levels from sources rather than
 running the sequencer, because in those states it holds them static. The iref source sits on its own supply, so its
