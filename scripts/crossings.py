@@ -26,24 +26,28 @@ CROSSINGS = [
     ("ff_passives_high", "ff", 1.98, 85, "high"),
 ]
 
+
+def pins(**values):
+    """signoff sim arguments that hold each named deck parameter at its value."""
+    return [argument for name, value in values.items() for argument in ("--at", f"{name}={value}")]
+
+
 # shortest bench of each block, by section: the signoff bench, the block, its fixed parameters and the rows
 # shown (None: those that hold without `at` values). The wake runs as a plain wake with no interruption, and
 # once more as a wake after a 3- and a 12-cycle sleep from ACTIVE, which finds VVDD charged, and as a wake after
 # a 12-, 24- and 48-cycle sleep from ACTIVE with the domain's clock held low in sleep.
-PLAIN = ["--at", "t_sleep=1", "--at", "t_reset=1", "--at", "vvdd_start=0", "--at", "sleep_for=12e-9",
-         "--at", "clock_held=0"]
+PLAIN = pins(t_sleep="1", t_reset="1", vvdd_start="0", sleep_for="12e-9", clock_held="0")
 BENCHES = {
     "drop": ("drop", "header", [], None),
     "trip": ("trip", "detectors, references and bias", [], None),
     "sleep": ("sleep", "sleep path", [], None),
     "wake": ("wake", "drivers and domain", PLAIN, None),
     "rewake": ("wake", "wake after a sleep from ACTIVE",
-               ["--at", "t_sleep=108e-9", "--at", "sleep_for=12e-9,48e-9", "--at", "clock_held=0",
-                "--at", "t_reset=1", "--at", "vvdd_start=0"],
+               pins(t_sleep="108e-9", sleep_for="12e-9,48e-9", clock_held="0", t_reset="1", vvdd_start="0"),
                ["rewake_dip", "rewake_vgnd", "rewake_vddl", "rewake_time", "rewake_woke"]),
     "held_rewake": ("wake", "wake after a sleep from ACTIVE, the domain's clock held low in sleep",
-                    ["--at", "t_sleep=108e-9", "--at", "sleep_for=48e-9,96e-9,192e-9", "--at", "clock_held=1",
-                     "--at", "t_reset=1", "--at", "vvdd_start=0"],
+                    pins(t_sleep="108e-9", sleep_for="48e-9,96e-9,192e-9", clock_held="1", t_reset="1",
+                         vvdd_start="0"),
                     ["held_rewake_dip", "held_rewake_vgnd", "held_rewake_vddl", "held_rewake_time",
                      "held_rewake_woke"]),
 }
@@ -81,7 +85,7 @@ def run(config, bench, corner):
     # rows that a configuration corner reaches with `at` would otherwise add runs at other temperatures
     if signoff_bench == "wake":
         temp = next(crossing[3] for crossing in CROSSINGS if crossing[0] == corner)
-        command += ["--at", f"temp={temp}"]
+        command += pins(temp=temp)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sim.log").write_text(result.stdout + result.stderr)
